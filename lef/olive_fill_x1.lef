@@ -1,0 +1,49 @@
+# Written by olive.lef from the drawn GDS (make lef); do not edit.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO olive_fill_x1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN olive_fill_x1 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE OliveSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.48 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+  PIN VNW
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 4.05 0.48 4.35 ;
+    END
+  END VNW
+  PIN VPW
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 0.69 0.48 0.99 ;
+    END
+  END VPW
+END olive_fill_x1
+
+END LIBRARY

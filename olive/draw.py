@@ -60,9 +60,10 @@ class Builder:
     def frame(self, psd_holes=()):
         t, width, height = self.template, self.width, self.height
         self.box("prBoundary.boundary", 0, 0, width, height)
-        self.box("nBuLay", 0, 0, width, height)
+        overhang = t.well_overhang
+        self.box("nBuLay", -overhang, 0, width + overhang, height)
         self.box("NWell", 0, 0, width, t.strip_top)
-        self.box("NWell", 0, t.nwell_bottom, width, height)
+        self.box("NWell", -overhang, t.nwell_bottom, width + overhang, height)
         implant = db.Region(self.dbox(0, t.psd_bottom, width, height))
         for hole in psd_holes:
             implant -= db.Region(self.dbox(*hole))

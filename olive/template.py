@@ -44,6 +44,7 @@ class Template:
     pmos_bottom: float
     pmos_top: float
     side_margin: float
+    well_overhang: float
     bar_left: float
     bar_right: float
     tie_left: float
@@ -105,7 +106,7 @@ def derive(rules, choices, site, track):
         vpw_y=round(choices["vpw_track"] * track, 6), vnw_y=round(choices["vnw_track"] * track, 6),
         strip_top=strip_top, nmos_bottom=nmos_bottom, nmos_top=nmos_top,
         nwell_bottom=nwell_bottom, psd_bottom=psd_bottom, pmos_bottom=pmos_bottom, pmos_top=pmos_top,
-        side_margin=side_margin, bar_left=bar_left, bar_right=bar_right,
+        side_margin=side_margin, well_overhang=choices["well_overhang"], bar_left=bar_left, bar_right=bar_right,
         tie_left=tie_left, tie_right=tie_right, tap_sites=tap_sites, tap_width=round(tap_sites * site, 6),
         tap_pitch_sites=tap_pitch_sites, tap_pitch=tap_pitch, farthest_nmos=farthest_nmos)
 

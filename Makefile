@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all gds lef extract signoff test clean
+.PHONY: all gds lef extract signoff test clean clean-cells
 
 all: signoff
 
@@ -33,6 +33,9 @@ signoff: lef
 # ----------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
+
+clean-cells:
+	rm -rf build/gds build/lef build/signoff build/extracted
 
 clean:
 	rm -rf build

@@ -1,0 +1,35 @@
+# Olive
+
+Olive is a standard-cell library for IHP SG13G2 whose NMOS devices sit in an isolated p-well. The p-well and the PMOS n-well have their own bias nets (VPW and VNW), so a chip can apply reverse body bias to its always-on logic while it sleeps. The cells are drawn by a Python generator on `klayout.db` that reads one rule table (`rules/sg13g2.csv`) and one row template (`rules/template.toml`). No PCell and no kit cell is used.
+
+## 1. Commands
+
+The two commands below run on a fresh machine from the repository root, after `.ci/run` has installed what they need.
+
+| command     | what it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | builds every cell's GDS and LEF and runs `signoff run signoff/olive.toml`     |
+| `make test` | runs the project's tests (pytest)                                             |
+
+Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell) and `make signoff`.
+
+## 2. Sign-off
+
+The library needs the machine's `signoff` command. It is the project's sign-off, and the project only configures it (`signoff/olive.toml` and `signoff/olive.limits.toml`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each open figure and each cell, view, bench, fault and next-release part that is not built yet.
+
+## 3. Tools
+
+The flow uses the tools that the machine provides: KLayout 0.30 with its Python module, the kit's `run_drc.py` (run with `$PYTHON_EXE`, the Python that carries the kit's packages), Magic and Netgen (through `signoff`) and ngspice 45. `PDK_ROOT` must hold `ihp-sg13g2`. `.ci/run` installs the Python packages the project imports (`klayout`, `pytest`) in `build/venv`, and `make` from Debian.
+
+## 4. Layout
+
+| folder    | contents                                                        |
+|-----------|-----------------------------------------------------------------|
+| `rules/`  | rule table and row template                                     |
+| `olive/`  | generator, LEF writer and DRC runner (Python package)           |
+| `cells/`  | one generator spec (`CELL.toml`) and one hand-written CDL per cell |
+| `lef/`    | committed LEF, written by `make lef`                             |
+| `signoff/`| sign-off configuration and the pending list                      |
+| `doc/`    | template datasheet and design-review table                       |
+| `tests/`  | pytest, with `tests/cases/` for inputs written here              |
+| `build/`  | everything generated and not committed                          |

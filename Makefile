@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all gds lef extract signoff test clean clean-cells
+.PHONY: all gds lef extract signoff test clean clean-cells rules-doc
 
 all: signoff
 
@@ -27,6 +27,12 @@ extract: gds
 
 signoff: lef
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Rule table probe
+# ----------------------------------------------------------------------------
+rules-doc:
+	$(PYTHON) -m olive probe --doc doc/rules.rst
 
 # ----------------------------------------------------------------------------
 # Tests

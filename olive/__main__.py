@@ -5,7 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from olive import draw, lef, rules, spec, template
+import datetime
+import time
+
+from olive import draw, kitdrc, lef, probe, rules, spec, template
 
 CELLS = Path("cells")
 
@@ -24,6 +27,8 @@ def main(argv=None):
         command.add_argument("cells", nargs="*")
         command.add_argument("--out", default=f"build/{name}")
     commands.add_parser("template")
+    command = commands.add_parser("probe")
+    command.add_argument("--doc", default="doc/rules.rst")
     args = parser.parse_args(argv)
 
     try:
@@ -36,10 +41,23 @@ def main(argv=None):
             for path in cell_specs(args.cells):
                 print(lef.write_cell(path, "build/gds", args.out, row))
             print(lef.write_site(args.out, row))
+        elif args.command == "probe":
+            start = time.time()
+            probes, found = probe.run(table, "build/probe")
+            seconds = time.time() - start
+            day = datetime.date.today().isoformat()
+            probe.write_doc(table, found, args.doc, f"``make rules-doc`` on {day}, build and run_drc.py {seconds:.0f} s")
+            misses = [row for row, (binds, at, past) in found.items() if not binds]
+            for row, (binds, at, past) in found.items():
+                print(f"{row:26} {'binds' if binds else 'MISS'}  at value {at}  one step past {past}")
+            if misses:
+                print(f"olive: rows not shown binding: {', '.join(misses)}", file=sys.stderr)
+                return 1
         elif args.command == "template":
             for key, value in row.table().items():
                 print(f"{key:18} {value}")
-    except (rules.RuleError, spec.SpecError, draw.DrawError, lef.LefError) as error:
+    except (rules.RuleError, spec.SpecError, draw.DrawError, lef.LefError, probe.ProbeError,
+            kitdrc.DrcError) as error:
         print(f"olive: {error}", file=sys.stderr)
         return 1
     return 0

@@ -42,6 +42,8 @@ def run(gds, run_dir, top=None, timeout=600, pdk_root=None):
     except subprocess.TimeoutExpired:
         raise DrcError(f"run_drc.py on {gds} did not finish in {timeout} s") from None
     (run_dir / "run_drc.out").write_text(result.stdout + result.stderr)
+    if "Total DRC Run time" not in result.stdout + result.stderr:
+        raise DrcError(f"run_drc.py on {gds} did not finish (exit {result.returncode}); see {run_dir / 'run_drc.out'}")
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise DrcError(f"run_drc.py on {gds} left {len(reports)} full reports in {run_dir} (exit {result.returncode})")

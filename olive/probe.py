@@ -1,0 +1,498 @@
+# ============================================================================
+# olive/probe.py  Rule-table probes for one kit DRC run
+# ============================================================================
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from olive import layers, rules as rule_table
+
+DBU = 0.001
+PITCH = 50.0
+COLUMNS = 12
+MARGIN = 1.0
+
+
+class ProbeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Probe:
+    row: str
+    rule: str
+    moved: bool
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+
+class Canvas:
+    """Shapes of one probe, drawn in its own frame and shifted to its slot."""
+
+    def __init__(self, layout, cell, x, y):
+        self.layout, self.cell, self.x, self.y = layout, cell, x, y
+        self.boxes = []
+
+    def rect(self, name, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ProbeError(f"empty {name} probe shape")
+        box = db.DBox(self.x + left, self.y + bottom, self.x + right, self.y + top)
+        self.cell.shapes(self.layout.layer(*layers.lookup(name))).insert(box)
+        self.boxes.append(box)
+
+    def region(self, name, region):
+        moved = region.moved(round(self.x / DBU), round(self.y / DBU))
+        self.cell.shapes(self.layout.layer(*layers.lookup(name))).insert(moved)
+        self.boxes.append(moved.bbox().to_dtype(DBU))
+
+    def extent(self):
+        box = db.DBox()
+        for piece in self.boxes:
+            box += piece
+        return box.enlarged(MARGIN, MARGIN)
+
+
+def to_region(left, bottom, right, top):
+    return db.Region(db.DBox(left, bottom, right, top).to_itype(DBU))
+
+
+# ----------------------------------------------------------------------------
+# Shared pieces
+# ----------------------------------------------------------------------------
+def covered_contact(canvas, left, bottom, size=0.16, cover=0.05):
+    canvas.rect("Cont", left, bottom, left + size, bottom + size)
+    canvas.rect("Metal1", left - cover, bottom - cover, left + size + cover, bottom + size + cover)
+
+
+def via_stack(canvas, left, bottom, size=0.19):
+    canvas.rect("Via1", left, bottom, left + size, bottom + size)
+
+
+def u_shape(canvas, name, notch, arm=1.0, height=3.0):
+    canvas.rect(name, 0, 0, 2 * arm + notch, arm)
+    canvas.rect(name, 0, 0, arm, height)
+    canvas.rect(name, arm + notch, 0, 2 * arm + notch, height)
+
+
+# ----------------------------------------------------------------------------
+# One drawing per row: value is the row's value, or one grid step past it
+# ----------------------------------------------------------------------------
+def grid(c, v, step):
+    c.rect("Activ", 0, 0, 1.0 + (0.001 if step else 0), 1.0)
+
+
+def active_width(c, v, step):
+    c.rect("Activ", 0, 0, v + step, 2.0)
+
+
+def active_space(c, v, step):
+    c.rect("Activ", 0, 0, 1.0, 1.0)
+    c.rect("Activ", 1.0 + v + step, 0, 2.0 + v + step, 1.0)
+
+
+def active_extension(c, v, step):
+    extension = v + step
+    c.rect("Activ", 0, 0, extension + 0.13 + 1.0, 1.0)
+    c.rect("GatPoly", extension, -0.18, extension + 0.13, 1.18)
+
+
+def active_area(c, v, step):
+    c.rect("Activ", 0, 0, 0.2, v / 0.2 + step)
+
+
+def gate_length(c, v, step):
+    c.rect("GatPoly", 0, 0, v + step, 1.0)
+
+
+def poly_space(c, v, step):
+    c.rect("GatPoly", 0, 0, 0.13, 1.0)
+    c.rect("GatPoly", 0.13 + v + step, 0, 0.26 + v + step, 1.0)
+
+
+def poly_endcap(c, v, step):
+    c.rect("Activ", 0, 0, 0.8, 0.5)
+    c.rect("GatPoly", 0.335, -(v + step), 0.465, 0.5 + v)
+
+
+def poly_active_space(c, v, step):
+    c.rect("Activ", 0, 0, 1.0, 1.0)
+    c.rect("GatPoly", 1.0 + v + step, 0, 1.13 + v + step, 1.0)
+
+
+def poly_area(c, v, step):
+    c.rect("GatPoly", 0, 0, 0.2, v / 0.2 + step)
+
+
+def cont_size(c, v, step):
+    size = v + step
+    c.rect("Activ", 0, 0, 0.5, 0.5)
+    covered_contact(c, 0.15, 0.15, size)
+
+
+def cont_space(c, v, step):
+    c.rect("Activ", 0, 0, 1.0, 0.5)
+    c.rect("Cont", 0.1, 0.17, 0.26, 0.33)
+    c.rect("Cont", 0.26 + v + step, 0.17, 0.42 + v + step, 0.33)
+    c.rect("Metal1", 0.05, 0.12, 0.47 + v + step, 0.38)
+
+
+def cont_active_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("Activ", 0, 0, enclosure + 0.36, 0.5)
+    covered_contact(c, enclosure, 0.17)
+
+
+def cont_poly_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("GatPoly", 0, 0, enclosure + 0.23, 0.6)
+    covered_contact(c, enclosure, 0.22)
+
+
+def poly_cont_active_space(c, v, step):
+    c.rect("GatPoly", 0, 0, 0.3, 0.5)
+    covered_contact(c, 0.07, 0.17)
+    c.rect("Activ", 0.23 + v + step, 0, 1.23 + v + step, 0.5)
+
+
+def cont_gate_space(c, v, step):
+    space = v + step
+    c.rect("Activ", 0, 0, 1.0, 0.6)
+    c.rect("GatPoly", 0.5, -0.18, 0.63, 0.78)
+    covered_contact(c, 0.5 - space - 0.16, 0.22)
+
+
+def psd_cont_overlap(c, v, step):
+    c.rect("NWell", 0, 0, 3.0, 2.0)
+    c.rect("Activ", 1.0, 0.5, 2.0, 1.0)
+    covered_contact(c, 1.42, 0.67)
+    c.rect("pSD", 1.42 - (v + step), 0.2, 2.5, 1.3)
+
+
+def psd_ncont_space(c, v, step):
+    c.rect("Activ", 0, 0, 1.0, 0.5)
+    covered_contact(c, 0.1, 0.17)
+    c.rect("pSD", 0.26 + v + step, -0.3, 1.5, 0.8)
+
+
+def metal1_width(c, v, step):
+    c.rect("Metal1", 0, 0, v + step, 2.0)
+
+
+def metal1_space(c, v, step):
+    c.rect("Metal1", 0, 0, 0.2, 2.0)
+    c.rect("Metal1", 0.2 + v + step, 0, 0.4 + v + step, 2.0)
+
+
+def metal1_cont_endcap(c, v, step):
+    c.rect("Activ", 0, 0, 0.5, 1.0)
+    c.rect("Cont", 0.17, 0.42, 0.33, 0.58)
+    c.rect("Metal1", 0.17, 0.42 - (v + step), 0.33, 0.8)
+
+
+def metal1_area(c, v, step):
+    c.rect("Metal1", 0, 0, 0.2, v / 0.2 + step)
+
+
+def via1_size(c, v, step):
+    size = v + step
+    c.rect("Metal1", 0, 0, 0.5, 0.5)
+    c.rect("Metal2", 0, 0, 0.5, 0.5)
+    via_stack(c, 0.15, 0.15, size)
+
+
+def via1_space(c, v, step):
+    c.rect("Metal1", 0, 0, 1.0, 0.5)
+    c.rect("Metal2", 0, 0, 1.0, 0.5)
+    via_stack(c, 0.1, 0.155)
+    via_stack(c, 0.29 + v + step, 0.155)
+
+
+def metal1_via1_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("Metal2", -0.3, -0.3, 0.8, 0.8)
+    via_stack(c, 0.2, 0.2)
+    c.rect("Metal1", 0.2 - enclosure, 0.15, 0.39 + enclosure, 0.44)
+
+
+def metal1_via1_endcap(c, v, step):
+    c.rect("Metal2", -0.3, -0.3, 0.8, 0.8)
+    via_stack(c, 0.2, 0.2)
+    c.rect("Metal1", 0.19, 0.2 - (v + step), 0.40, 0.44)
+
+
+def metal2_width(c, v, step):
+    c.rect("Metal2", 0, 0, v + step, 2.0)
+
+
+def metal2_space(c, v, step):
+    c.rect("Metal2", 0, 0, 0.2, 2.0)
+    c.rect("Metal2", 0.2 + v + step, 0, 0.4 + v + step, 2.0)
+
+
+def metal2_via1_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("Metal1", -0.3, -0.3, 0.8, 0.8)
+    via_stack(c, 0.2, 0.2)
+    c.rect("Metal2", 0.2 - enclosure, 0.15, 0.39 + enclosure, 0.44)
+
+
+def metal2_via1_endcap(c, v, step):
+    c.rect("Metal1", -0.3, -0.3, 0.8, 0.8)
+    via_stack(c, 0.2, 0.2)
+    c.rect("Metal2", 0.195, 0.2 - (v + step), 0.395, 0.44)
+
+
+def metal2_area(c, v, step):
+    c.rect("Metal2", 0, 0, 0.2, v / 0.2 + step)
+
+
+def nwell_width(c, v, step):
+    c.rect("NWell", 0, 0, v + step, 3.0)
+
+
+def nwell_space(c, v, step):
+    u_shape(c, "NWell", v + step)
+
+
+def nwell_pactive_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("NWell", 0, 0, 2.0, 2.0)
+    c.rect("Activ", enclosure, 0.75, enclosure + 0.5, 1.25)
+    c.rect("pSD", enclosure - 0.18, 0.57, enclosure + 0.68, 1.43)
+
+
+def nwell_nactive_space(c, v, step):
+    c.rect("NWell", 0, 0, 1.0, 1.0)
+    c.rect("Activ", 1.0 + v + step, 0, 1.5 + v + step, 1.0)
+
+
+def nwell_ntie_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("NWell", 0, 0, 2.0, 2.0)
+    c.rect("Activ", enclosure, 0.75, enclosure + 0.5, 1.25)
+
+
+def nwell_ptie_space(c, v, step):
+    space = v + step
+    c.rect("NWell", 0, 0, 1.0, 1.0)
+    c.rect("Activ", 1.0 + space, 0, 1.5 + space, 1.0)
+    c.rect("pSD", 1.0 + space - 0.03, -0.03, 1.53 + space, 1.03)
+
+
+def nbulay_width(c, v, step):
+    c.rect("nBuLay", 0, 0, v + step, 4.0)
+
+
+def nbulay_space(c, v, step):
+    u_shape(c, "nBuLay", v + step, arm=1.5, height=5.0)
+
+
+def iso_nbulay_enclosure(c, v, step):
+    enclosure = v + step
+    c.rect("nBuLay", 0, 0, 4.0, 4.0)
+    c.rect("Activ", enclosure, 1.5, enclosure + 0.5, 2.5)
+
+
+def iso_nwell_space(c, v, step):
+    # The deck measures nmosi.c to NWell rings only, so the well closes around the Activ
+    space = v + step
+    c.rect("nBuLay", -2.0, -2.0, 6.0, 6.0)
+    c.region("NWell", to_region(-0.62, -0.62, 4.62, 4.62) - to_region(0, 0, 4.0, 4.0))
+    c.rect("Activ", space, 1.5, space + 0.5, 2.5)
+
+
+def iso_ring_width(c, v, step):
+    c.rect("nBuLay", 0, 0, 4.0, 4.0)
+    c.rect("NWell", 1.5, 0, 1.5 + v + step, 4.0)
+
+
+def psd_width(c, v, step):
+    c.rect("pSD", 0, 0, v + step, 2.0)
+
+
+def psd_space(c, v, step):
+    c.rect("pSD", 0, 0, 1.0, 2.0)
+    c.rect("pSD", 1.0 + v + step, 0, 2.0 + v + step, 2.0)
+
+
+def psd_pactive_enclosure(c, v, step):
+    c.rect("NWell", 0, 0, 3.0, 2.0)
+    c.rect("Activ", 1.0, 0.5, 1.5, 1.5)
+    c.rect("pSD", 1.0 - (v + step), 0.2, 2.5, 1.8)
+
+
+def psd_ptie_enclosure(c, v, step):
+    c.rect("Activ", 0, 0, 0.5, 0.5)
+    c.rect("pSD", -(v + step), -0.3, 0.8, 0.8)
+
+
+def psd_nactive_space(c, v, step):
+    c.rect("Activ", 0, 0, 0.5, 1.0)
+    c.rect("pSD", 0.5 + v + step, 0, 1.5 + v + step, 1.0)
+
+
+def psd_ntie_space(c, v, step):
+    c.rect("NWell", -0.5, -0.5, 3.0, 1.5)
+    c.rect("Activ", 0, 0, 0.5, 1.0)
+    c.rect("pSD", 0.5 + v + step, 0, 1.5 + v + step, 1.0)
+
+
+def psd_pgate_enclosure(c, v, step):
+    c.rect("NWell", -1.0, -1.0, 2.0, 2.5)
+    c.rect("Activ", 0, 0, 1.0, 1.0)
+    c.rect("GatPoly", 0.435, -0.18, 0.565, 1.18)
+    c.rect("pSD", -0.5, -0.5, 1.5, 1.0 + v + step)
+
+
+def psd_ngate_space(c, v, step):
+    c.rect("Activ", 0, 0, 1.0, 1.0)
+    c.rect("GatPoly", 0.435, -0.18, 0.565, 1.18)
+    c.rect("pSD", -0.5, 1.0 + v + step, 1.5, 2.0 + v + step)
+
+
+def psd_area(c, v, step):
+    c.rect("pSD", 0, 0, 0.5, v / 0.5 + step)
+
+
+def psd_hole_area(c, v, step):
+    hole = to_region(0.75, 0.75, 1.25, 0.75 + v / 0.5 + step)
+    c.region("pSD", to_region(0, 0, 2.0, 2.0) - hole)
+
+
+def tie_reach(c, v, step):
+    # One isolated segment: NWell ring over nBuLay, one p+ tie at its left end
+    reach = v + step
+    c.rect("nBuLay", -2.0, -2.0, 26.0, 6.0)
+    c.region("NWell", to_region(-0.62, -0.62, 24.62, 4.62) - to_region(0, 0, 24.0, 4.0))
+    c.rect("Activ", 0.5, 1.5, 0.8, 2.0)
+    c.rect("pSD", 0.47, 1.47, 0.83, 2.03)
+    c.rect("Activ", 0.8 + reach, 1.5, 1.3 + reach, 2.0)
+
+
+DRAWINGS = {function.__name__: function for function in (
+    grid, active_width, active_space, active_extension, active_area, gate_length, poly_space, poly_endcap,
+    poly_active_space, poly_area, cont_size, cont_space, cont_active_enclosure, cont_poly_enclosure,
+    poly_cont_active_space, cont_gate_space, psd_cont_overlap, psd_ncont_space, metal1_width, metal1_space,
+    metal1_cont_endcap, metal1_area, via1_size, via1_space, metal1_via1_enclosure, metal1_via1_endcap,
+    metal2_width, metal2_space, metal2_via1_enclosure, metal2_via1_endcap, metal2_area, nwell_width,
+    nwell_space, nwell_pactive_enclosure, nwell_nactive_space, nwell_ntie_enclosure, nwell_ptie_space,
+    nbulay_width, nbulay_space, iso_nbulay_enclosure, iso_nwell_space, iso_ring_width, psd_width, psd_space,
+    psd_pactive_enclosure, psd_ptie_enclosure, psd_nactive_space, psd_ntie_space, psd_pgate_enclosure,
+    psd_ngate_space, psd_area, psd_hole_area, tie_reach)}
+
+
+def marker_rule(row):
+    """The marker name that the kit's deck gives the row's rule."""
+    return "activ_drw_Offgrid" if row["name"] == "grid" else row["rule"]
+
+
+# ----------------------------------------------------------------------------
+# Layout of all probes
+# ----------------------------------------------------------------------------
+def build(rules, out_path, top="rule_probes"):
+    missing = [row["name"] for row in rules.rows if row["name"] not in DRAWINGS]
+    if missing:
+        raise ProbeError(f"no probe drawing for rows {', '.join(missing)}")
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(top)
+    probes = []
+    slot = 0
+    for row in rules.rows:
+        step = rules.grid if row["sense"] == "max" else -rules.grid
+        for moved in (False, True):
+            x, y = (slot % COLUMNS) * PITCH, (slot // COLUMNS) * PITCH
+            canvas = Canvas(layout, cell, x, y)
+            DRAWINGS[row["name"]](canvas, row["value"], step if moved else 0.0)
+            box = canvas.extent()
+            probes.append(Probe(row["name"], marker_rule(row), moved, box.left, box.bottom, box.right, box.top))
+            slot += 1
+    layout.write(str(out_path))
+    return probes
+
+
+# ----------------------------------------------------------------------------
+# Markers to probes
+# ----------------------------------------------------------------------------
+def assign(probes, markers):
+    """{(row, moved): count of the row's own rule among markers inside the probe}."""
+    counts = {(probe.row, probe.moved): 0 for probe in probes}
+    for marker in markers:
+        owners = [probe for probe in probes if probe.left <= marker.left and marker.right <= probe.right
+                  and probe.bottom <= marker.bottom and marker.top <= probe.top]
+        if len(owners) != 1:
+            raise ProbeError(f"marker {marker.rule} at ({marker.left:g}, {marker.bottom:g}) lies in "
+                             f"{len(owners)} probe boxes")
+        owner = owners[0]
+        if marker.rule == owner.rule:
+            counts[(owner.row, owner.moved)] += 1
+    return counts
+
+
+def verdicts(probes, counts):
+    """Row -> (binds, markers at the value, markers one step past)."""
+    found = {}
+    for probe in probes:
+        at, past = counts[(probe.row, False)], counts[(probe.row, True)]
+        found[probe.row] = (at == 0 and past > 0, at, past)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# One run and its report
+# ----------------------------------------------------------------------------
+def run(rules, folder):
+    from olive import kitdrc
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probes = build(rules, folder / "rule_probes.gds")
+    markers = kitdrc.run(folder / "rule_probes.gds", folder / "drc", top="rule_probes")
+    return probes, verdicts(probes, assign(probes, markers))
+
+
+def write_doc(rules, found, path, run_line):
+    lines = [
+        ".. " + "=" * 74,
+        "   doc/rules.rst  Rule table probe results",
+        "   Written by olive.probe (make rules-doc) from one run_drc.py run",
+        "   " + "=" * 74,
+        "",
+        "Rule table probe",
+        "================",
+        "",
+        "Each row of the rule table is drawn twice in one GDS: once at its value and once moved one",
+        "5 nm grid step past it (smaller for a minimum, larger for a maximum). The kit's ``run_drc.py``",
+        "runs once over the GDS in deep mode with its main and extra rules and density off. A row binds",
+        "when its rule marks the moved copy and not the copy at the value.",
+        "",
+        f"Run: {run_line}",
+        "",
+        "Note that the area rows (``_area``) are moved by shortening one side by 5 nm, and the grid",
+        "row by moving one edge 1 nm off the 5 nm grid, which the deck reports as ``activ_drw_Offgrid``.",
+        "The ``tie_reach`` probe is one isolated segment (an NWell ring over nBuLay) with one p+ tie at",
+        "its left end, so no tie across a bar can be credited.",
+        "",
+        "The results of that run are listed below.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Rule",
+        "     - Value (um)",
+        "     - Sense",
+        "     - Markers at value",
+        "     - Markers one step past",
+        "     - Result",
+    ]
+    for row in rules.rows:
+        binds, at, past = found[row["name"]]
+        lines += [f"   * - ``{row['name']}``", f"     - {row['rule']}", f"     - {row['value']:g}",
+                  f"     - {row['sense']}", f"     - {at}", f"     - {past}", f"     - {'binds' if binds else 'miss'}"]
+    lines.append("")
+    Path(path).write_text("\n".join(lines))

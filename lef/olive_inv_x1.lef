@@ -15,7 +15,7 @@ MACRO olive_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.415 2.37 0.715 2.67 ;
+        RECT 0.555 2.235 0.715 2.805 ;
     END
   END A
   PIN Y

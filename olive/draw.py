@@ -203,30 +203,31 @@ def draw_logic(builder, spec):
             straps[(kind, column)] = (first + last) / 2
             builder.pins.append((net, box))
 
-    # Gate contacts on poly pads between the bands
-    pad = snap_up(max(r.cont_size + 2 * r.cont_poly_enclosure, math.sqrt(r.metal1_area)), r.grid)
+    # Gate contacts: a poly pad between the bands, a Metal1 strip one contact wide
+    pad = snap_up(r.cont_size + 2 * r.cont_poly_enclosure, r.grid)
+    strip = max(r.metal1_width, r.cont_size)
+    length = snap_up(max(r.cont_size + 2 * r.metal1_cont_endcap, r.metal1_area / strip), 2 * r.grid)
     for gate in spec.gates:
         column = gate.column
-        y = round(gate.track * t.track, 6)
+        y = snap(gate.track * t.track, r.grid)
         if gate.side == "left" and column + 1 < len(centre):
-            right = centre[column + 1] - strap / 2 - r.metal1_space
-            box = (round(right - pad, 6), y - pad / 2, round(right, 6), y + pad / 2)
+            x = centre[column + 1] - strap / 2 - r.metal1_space - strip / 2
         elif gate.side == "right" and column >= 1:
-            left_edge = centre[column - 1] + strap / 2 + r.metal1_space
-            box = (round(left_edge, 6), y - pad / 2, round(left_edge + pad, 6), y + pad / 2)
+            x = centre[column - 1] + strap / 2 + r.metal1_space + strip / 2
         else:
-            box = (centre[column] - pad / 2, y - pad / 2, centre[column] + pad / 2, y + pad / 2)
-        if box[2] < edges[column] or box[0] > edges[column + 1]:
+            x = centre[column]
+        x = round(x, 6)
+        poly = (round(x - pad / 2, 6), round(y - pad / 2, 6), round(x + pad / 2, 6), round(y + pad / 2, 6))
+        if poly[2] < edges[column] or poly[0] > edges[column + 1]:
             raise DrawError(f"{spec.path}: gate pad of column {column} misses its gate")
         for kind, (bottom, top) in bands.items():
-            if box[1] < top + r.poly_cont_active_space - (pad - r.cont_size) / 2 and box[3] > bottom - (
-                    r.poly_cont_active_space - (pad - r.cont_size) / 2):
+            if y - r.cont_size / 2 < top + r.poly_cont_active_space and y + r.cont_size / 2 > bottom - r.poly_cont_active_space:
                 raise DrawError(f"{spec.path}: gate contact of column {column} lies too near the {kind} band")
-        builder.box("GatPoly", *box)
-        middle = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        builder.box("GatPoly", *poly)
         half = r.cont_size / 2
-        builder.box("Cont", middle[0] - half, middle[1] - half, middle[0] + half, middle[1] + half)
-        builder.box("Metal1", *box)
+        builder.box("Cont", x - half, y - half, x + half, y + half)
+        box = builder.box("Metal1", round(x - strip / 2, 6), round(y - length / 2, 6),
+                          round(x + strip / 2, 6), round(y + length / 2, 6))
         builder.pins.append((gate_nets[column], box))
 
     # Wires between straps
@@ -239,7 +240,7 @@ def draw_logic(builder, spec):
                     raise DrawError(f"{spec.path}: wire of {wire.net} names no strap at {kind} column {column}")
                 y = straps[(kind, column)]
             else:
-                y = round(int(where) * t.track, 6)
+                y = snap(float(where) * t.track, r.grid)
             points.append((centre[column], y))
         half = strap / 2
         for (x0, y0), (x1, y1) in zip(points, points[1:]):

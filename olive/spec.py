@@ -28,7 +28,7 @@ class Strip:
 @dataclass
 class Gate:
     column: int
-    track: int
+    track: float
     side: str
 
 
@@ -112,7 +112,7 @@ def read(path):
         column = entry["column"]
         if column % 2 != 1:
             fail("column", f"gate column {column} is a diffusion column")
-        spec.gates.append(Gate(column, int(entry["track"]), entry.get("side", "left")))
+        spec.gates.append(Gate(column, float(entry["track"]), entry.get("side", "left")))
     for entry in data.get("wire", []):
         layer = entry.get("layer", "")
         try:

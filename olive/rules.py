@@ -3,6 +3,7 @@
 # ============================================================================
 import csv
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -73,9 +74,10 @@ def kit_value(rule, found, literal):
 class Rules(dict):
     """Rule row name -> value in um (um2 for rows ending in _area)."""
 
-    def __init__(self, rows):
+    def __init__(self, rows, path=None):
         super().__init__((row["name"], row["value"]) for row in rows)
         self.rows = rows
+        self.path = path
 
     def __getattr__(self, name):
         try:
@@ -108,6 +110,8 @@ def read_table(path=TABLE):
                 number_value = float(value)
             except ValueError:
                 raise RuleError(f"{path}:{number}: value {value!r} of {name} is not a number") from None
+            if not math.isfinite(number_value):
+                raise RuleError(f"{path}:{number}: value {value!r} of {name} is not a number")
             if number_value <= 0:
                 raise RuleError(f"{path}:{number}: value of {name} must be positive")
             if sense not in ("min", "max"):
@@ -118,7 +122,11 @@ def read_table(path=TABLE):
             rows.append({"name": name, "value": number_value, "rule": rule, "sense": sense, "line": number})
     if not rows:
         raise RuleError(f"{path}: rule table has no rows")
-    return Rules(rows)
+    return Rules(rows, path)
+
+
+def _where(rules, row):
+    return f"{rules.path}:{row['line']}" if rules.path else f"row {row['name']}"
 
 
 def check_table(rules, pdk_root=None):
@@ -126,7 +134,10 @@ def check_table(rules, pdk_root=None):
     found, literal = kit_rules(pdk_root)
     problems = []
     for row in rules.rows:
-        kit = kit_value(row["rule"], found, literal)
+        try:
+            kit = kit_value(row["rule"], found, literal)
+        except RuleError as error:
+            raise RuleError(f"{_where(rules, row)}: {row['name']}: {error}") from None
         if abs(kit - row["value"]) > 1e-9:
             problems.append(f"{row['name']} ({row['rule']}): table {row['value']:g}, kit {kit:g}")
     return problems
@@ -137,5 +148,7 @@ def load(path=TABLE, pdk_root=None):
     rules = read_table(path)
     problems = check_table(rules, pdk_root)
     if problems:
-        raise RuleError("rule table disagrees with the kit: " + "; ".join(problems))
+        by_name = {row["name"]: row for row in rules.rows}
+        first = by_name[problems[0].split(" ", 1)[0]]
+        raise RuleError(f"{_where(rules, first)}: rule table disagrees with the kit: " + "; ".join(problems))
     return rules

@@ -52,12 +52,36 @@ class Spec:
     path: Path = None
 
 
-def _line(text, needle):
-    """First line of the spec that holds needle, for messages."""
+def _line(text, needle, start=1):
+    """First line at or after start that holds needle outside a comment, for messages."""
     for number, line in enumerate(text.splitlines(), start=1):
-        if needle in line:
+        if number >= start and needle in line.split("#", 1)[0]:
             return number
-    return 1
+    return start
+
+
+def _key_line(text, key, start=1):
+    """Line at or after start where key is given a value."""
+    pattern = re.compile(rf"^\s*{re.escape(key)}\s*=")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if number >= start and pattern.match(line):
+            return number
+    return start
+
+
+def _table_line(text, name, index=0):
+    """Line of the header of table name ([name], or the index-th [[name]])."""
+    pattern = re.compile(rf"^\s*\[\[?\s*{re.escape(name)}\s*\]\]?")
+    found = [number for number, line in enumerate(text.splitlines(), start=1) if pattern.match(line)]
+    return found[index] if index < len(found) else 1
+
+
+TABLE_KEYS = {
+    "nmos": ({"w", "strip"}, {"device"}),
+    "pmos": ({"w", "strip"}, {"device"}),
+    "gate": ({"net", "column", "track"}, {"side"}),
+    "wire": ({"net", "layer", "path"}, set()),
+}
 
 
 def read(path):
@@ -68,10 +92,26 @@ def read(path):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from None
+        where = re.search(r"at line (\d+)", str(error))
+        raise SpecError(f"{path}:{where.group(1) if where else 1}: {error}") from None
 
-    def fail(needle, message):
-        raise SpecError(f"{path}:{_line(text, needle)}: {message}")
+    def fail(needle, message, start=1):
+        raise SpecError(f"{path}:{_line(text, needle, start)}: {message}")
+
+    def fail_at(number, message):
+        raise SpecError(f"{path}:{number}: {message}")
+
+    def check_table(name, entry, index=0):
+        header = _table_line(text, name, index)
+        if not isinstance(entry, dict):
+            fail_at(header, f"{name} must be a table")
+        needed, optional = TABLE_KEYS[name]
+        for key in entry:
+            if key not in needed | optional:
+                fail_at(_key_line(text, key, header), f"unknown key {key} in [{name}]")
+        for key in sorted(needed - set(entry)):
+            fail_at(header, f"missing key {key} in [{name}]")
+        return header
 
     for key in ("name", "kind", "sites", "ports"):
         if key not in data:
@@ -79,7 +119,7 @@ def read(path):
     known = {"name", "kind", "sites", "ports", "nets", "nmos", "pmos", "gate", "wire"}
     for key in data:
         if key not in known:
-            fail(key, f"unknown key {key}")
+            fail_at(_key_line(text, key), f"unknown key {key}")
     if data["kind"] not in KINDS:
         fail(data["kind"], f"unknown kind {data['kind']!r}")
     if not isinstance(data["sites"], int) or data["sites"] < 1:
@@ -100,21 +140,27 @@ def read(path):
         if kind not in data:
             continue
         entry = data[kind]
+        header = check_table(kind, entry)
         device = entry.get("device", DEVICES[kind])
         if device != DEVICES[kind]:
-            fail(device, f"unknown device {device} for the {kind} band")
-        strip = entry.get("strip", [])
-        if len(strip) < 3 or len(strip) % 2 == 0:
-            fail("strip", f"{kind} strip must alternate diffusion and gate nets, odd length 3 or more")
+            fail(device, f"unknown device {device} for the {kind} band", header)
+        strip = entry["strip"]
+        if not isinstance(strip, list) or len(strip) < 3 or len(strip) % 2 == 0:
+            fail_at(_key_line(text, "strip", header),
+                    f"{kind} strip must alternate diffusion and gate nets, odd length 3 or more")
+        if not isinstance(entry["w"], (int, float)) or entry["w"] <= 0:
+            fail_at(_key_line(text, "w", header), f"{kind} width w must be a positive number in um")
         spec.strips[kind] = Strip(device, float(entry["w"]), [net(name) for name in strip])
-    for entry in data.get("gate", []):
+    for index, entry in enumerate(data.get("gate", [])):
+        check_table("gate", entry, index)
         net(entry["net"])
         column = entry["column"]
         if column % 2 != 1:
             fail("column", f"gate column {column} is a diffusion column")
         spec.gates.append(Gate(column, float(entry["track"]), entry.get("side", "left")))
-    for entry in data.get("wire", []):
-        layer = entry.get("layer", "")
+    for index, entry in enumerate(data.get("wire", [])):
+        check_table("wire", entry, index)
+        layer = entry["layer"]
         try:
             layers.lookup(layer)
         except layers.LayerError:

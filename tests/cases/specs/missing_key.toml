@@ -1,0 +1,25 @@
+# ============================================================================
+# tests/cases/specs/missing_key.toml  Inverter without its site count
+# ============================================================================
+name  = "olive_inv_x1"
+kind  = "logic"
+ports = ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+
+[nmos]
+w     = 0.74
+strip = ["VSS", "A", "Y"]
+
+[pmos]
+w     = 1.12
+strip = ["VDD", "A", "Y"]
+
+[[gate]]
+net    = "A"
+column = 1
+track  = 6
+side   = "left"
+
+[[wire]]
+net   = "Y"
+layer = "Metal1"
+path  = [[2, "n"], [2, "p"]]

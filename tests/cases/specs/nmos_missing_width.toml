@@ -1,0 +1,25 @@
+# ============================================================================
+# tests/cases/specs/nmos_missing_width.toml  Inverter without its NMOS width
+# ============================================================================
+name  = "olive_inv_x1"
+kind  = "logic"
+sites = 3
+ports = ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+
+[nmos]
+strip = ["VSS", "A", "Y"]
+
+[pmos]
+w     = 1.12
+strip = ["VDD", "A", "Y"]
+
+[[gate]]
+net    = "A"
+column = 1
+track  = 6
+side   = "left"
+
+[[wire]]
+net   = "Y"
+layer = "Metal1"
+path  = [[2, "n"], [2, "p"]]

@@ -1,0 +1,126 @@
+# ============================================================================
+# tests/test_lef.py  LEF abstracts written from the drawn GDS
+# ============================================================================
+import re
+
+import klayout.db as db
+import pytest
+
+from olive import draw, layers, lef, rules, template
+
+CELLS = rules.ROOT / "cells"
+COMMITTED = rules.ROOT / "lef"
+NAMES = ["olive_inv_x1", "olive_tap", "olive_fill_x1"]
+INV = CELLS / "olive_inv_x1.toml"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load()
+
+
+@pytest.fixture(scope="module")
+def row(table):
+    return template.load(table)
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory, table, row):
+    folder = tmp_path_factory.mktemp("gds")
+    for name in NAMES:
+        draw.build(CELLS / f"{name}.toml", folder, table, row)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def abstracts(tmp_path_factory, gds, row):
+    folder = tmp_path_factory.mktemp("lef")
+    for name in NAMES:
+        lef.write_cell(CELLS / f"{name}.toml", gds, folder, row)
+    lef.write_site(folder, row)
+    return folder
+
+
+def pin(text, name):
+    found = re.search(rf"^  PIN {name}\n(.*?)^  END {name}\n", text, re.M | re.S)
+    assert found, f"no PIN {name}"
+    return found.group(1)
+
+
+def edited(gds, out, change):
+    """The INV layout with one change applied, saved in out."""
+    layout = db.Layout()
+    layout.read(str(gds / "olive_inv_x1.gds"))
+    change(layout)
+    out.mkdir(exist_ok=True)
+    layout.write(str(out / "olive_inv_x1.gds"))
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Committed abstracts
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", NAMES + ["olive_site"])
+def test_committed_lef_is_generated(name, abstracts):
+    assert (abstracts / f"{name}.lef").read_bytes() == (COMMITTED / f"{name}.lef").read_bytes()
+
+
+# ----------------------------------------------------------------------------
+# Inverter abstract
+# ----------------------------------------------------------------------------
+def test_inverter_macro(abstracts):
+    text = (abstracts / "olive_inv_x1.lef").read_text()
+    assert "  CLASS CORE ;\n" in text
+    assert "  SIZE 1.44 BY 5.04 ;\n" in text
+    assert "  SITE OliveSite ;\n" in text
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+
+    assert "DIRECTION INPUT ;" in pin(text, "A") and "LAYER Metal1 ;" in pin(text, "A")
+    assert "DIRECTION OUTPUT ;" in pin(text, "Y") and "LAYER Metal1 ;" in pin(text, "Y")
+    for name, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        body = pin(text, name)
+        assert f"USE {use} ;" in body and "SHAPE ABUTMENT ;" in body
+        assert re.findall(r"LAYER (\S+) ;", body) == ["Metal1"]
+    for name, use in (("VNW", "POWER"), ("VPW", "GROUND")):
+        body = pin(text, name)
+        assert f"USE {use} ;" in body and "SHAPE" not in body
+        assert re.findall(r"LAYER (\S+) ;", body) == ["Metal2"]
+
+
+@pytest.mark.parametrize("name, kind", [("olive_tap", "CORE WELLTAP"), ("olive_fill_x1", "CORE SPACER")])
+def test_tap_and_fill_class(name, kind, abstracts):
+    assert f"  CLASS {kind} ;\n" in (abstracts / f"{name}.lef").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Broken GDS
+# ----------------------------------------------------------------------------
+def test_missing_port_label(gds, row, tmp_path):
+    def drop_label(layout):
+        texts = layout.cell("olive_inv_x1").shapes(layout.layer(*layers.lookup("Metal1.text")))
+        doomed = [shape for shape in texts.each() if shape.is_text() and shape.text.string == "A"]
+        assert len(doomed) == 1
+        for shape in doomed:
+            texts.erase(shape)
+
+    folder = edited(gds, tmp_path / "gds", drop_label)
+    with pytest.raises(lef.LefError, match="port A"):
+        lef.write_cell(INV, folder, tmp_path / "lef", row)
+    assert not (tmp_path / "lef" / "olive_inv_x1.lef").exists()
+
+
+def test_cell_missing_from_gds(gds, row, tmp_path):
+    def rename(layout):
+        layout.cell("olive_inv_x1").name = "olive_other"
+
+    folder = edited(gds, tmp_path / "gds", rename)
+    with pytest.raises(lef.LefError, match="no cell olive_inv_x1"):
+        lef.write_cell(INV, folder, tmp_path / "lef", row)
+
+
+# KLayout raises RuntimeError for an unreadable file. It is taken here as
+# long as it names the file, though the command line catches only LefError.
+def test_gds_file_missing(row, tmp_path):
+    with pytest.raises((lef.LefError, OSError, RuntimeError), match="olive_inv_x1.gds"):
+        lef.write_cell(INV, tmp_path / "empty", tmp_path / "lef", row)
+    assert not (tmp_path / "lef" / "olive_inv_x1.lef").exists()

@@ -1,0 +1,104 @@
+# ============================================================================
+# tests/test_rules.py  Rule table reader against the kit
+# ============================================================================
+import pytest
+
+from olive import rules
+
+CASES = rules.ROOT / "tests" / "cases" / "rules"
+
+
+# ----------------------------------------------------------------------------
+# Committed table
+# ----------------------------------------------------------------------------
+def test_committed_table_matches_kit():
+    table = rules.load()
+    assert len(table.rows) > 0
+    assert rules.check_table(table) == []
+
+
+def test_every_row_names_a_kit_rule():
+    table = rules.read_table()
+    found, literal = rules.kit_rules()
+    for row in table.rows:
+        assert rules.kit_value(row["rule"], found, literal) == pytest.approx(row["value"]), row["name"]
+
+
+def test_kit_value_refuses_unknown_rule():
+    found, literal = rules.kit_rules()
+    with pytest.raises(rules.RuleError, match=r"Xyz\.q"):
+        rules.kit_value("Xyz.q", found, literal)
+
+
+# ----------------------------------------------------------------------------
+# Broken tables
+# ----------------------------------------------------------------------------
+# The off-grid and unknown-rule rows read cleanly and are caught only against
+# the kit, yet the message must still lead the reader to the row.
+@pytest.mark.parametrize("case, line, words", [
+    ("garbled_value.csv", 4, "not a number"),
+    ("nan_value.csv", 4, "not a number"),
+    ("three_columns.csv", 3, "3 columns"),
+    ("wrong_header.csv", 1, "header"),
+    ("duplicate_name.csv", 5, "duplicate row name active_width"),
+    ("unknown_rule.csv", 4, "Xyz.q"),
+    ("off_grid_step.csv", 4, "active_space"),
+    ("bad_sense.csv", 4, "sense"),
+])
+def test_broken_table_names_file_and_line(case, line, words):
+    path = CASES / case
+    with pytest.raises(rules.RuleError) as caught:
+        rules.load(path)
+    message = str(caught.value)
+    assert f"{path}:{line}:" in message
+    assert words in message
+
+
+def test_empty_table_names_file():
+    path = CASES / "empty.csv"
+    with pytest.raises(rules.RuleError, match="no rows") as caught:
+        rules.load(path)
+    assert str(path) in str(caught.value)
+
+
+def test_missing_table_names_file(tmp_path):
+    path = tmp_path / "absent.csv"
+    with pytest.raises(rules.RuleError) as caught:
+        rules.read_table(path)
+    assert str(path) in str(caught.value)
+
+
+def test_grid_step_off_is_a_mismatch():
+    table = rules.read_table(CASES / "off_grid_step.csv")
+    problems = rules.check_table(table)
+    assert len(problems) == 1
+    assert problems[0].startswith("active_space (Act.b)")
+    assert "table 0.215" in problems[0] and problems[0].endswith("kit 0.21")
+
+
+# ----------------------------------------------------------------------------
+# Kit location
+# ----------------------------------------------------------------------------
+def test_pdk_root_without_kit(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    with pytest.raises(rules.RuleError, match="ihp-sg13g2"):
+        rules.load(pdk_root=str(tmp_path))
+
+
+def test_pdk_root_variable_without_kit(tmp_path, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(rules.RuleError, match="ihp-sg13g2"):
+        rules.load()
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(rules.RuleError, match="PDK_ROOT"):
+        rules.load()
+
+
+def test_kit_rule_file_missing(tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(rules.RuleError, match="sg13g2_tech_default.json"):
+        rules.load(pdk_root=str(tmp_path))

@@ -10,7 +10,7 @@ from olive import draw, layers, lef, rules, template
 
 CELLS = rules.ROOT / "cells"
 COMMITTED = rules.ROOT / "lef"
-NAMES = ["olive_inv_x1", "olive_tap", "olive_fill_x1"]
+NAMES = ["olive_inv_x1", "olive_nand2_x1", "olive_tap", "olive_fill_x1"]
 INV = CELLS / "olive_inv_x1.toml"
 
 

@@ -25,7 +25,7 @@ def row(table):
 # ----------------------------------------------------------------------------
 # Committed specs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["olive_inv_x1", "olive_tap", "olive_fill_x1"])
+@pytest.mark.parametrize("name", ["olive_inv_x1", "olive_nand2_x1", "olive_tap", "olive_fill_x1"])
 def test_committed_spec_builds(name, table, row, tmp_path):
     cell = spec.read(CELLS / f"{name}.toml")
     assert cell.name == name

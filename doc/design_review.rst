@@ -211,9 +211,11 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
      - medium
      - The two output legs together are sized to the kit's output current, about 0.78 um NMOS
        and 1.04 um PMOS.
-     - One-point output-current bench against the kit cell (ratio 0.9 to 1.1), with a hand
-       calculation.
-     - not written yet
+     - ``benches/ebufn_drive.sp`` (ratio 0.9 to 1.1) and ``tests/test_ebufn_drive.py``, which
+       holds the tt schematic currents within 10 % of the one-device currents scaled to 0.78 um
+       and 1.04 um. In ``signoff run signoff/olive.toml`` of 2026-12-22 on the schematic, the NMOS
+       ratio is 0.97 and 0.95 in the run set but 0.88 and 0.85 in the standby set.
+     - schematic only, standby NMOS drive open
    * - 8
      - The bias-switch bench cannot judge a floating output. EBUFN X2 with TE_B high and Z
        unloaded sits at 0.94 V at tt, 0.26 V from VDD against the 0.12 V allowed, before the
@@ -302,5 +304,7 @@ updated when that part lands.
      - The bounce bench measures only the VSS lead, so the PMOS legs of EBUFN X2 are not tested
        on a rising Z.
      - Measure VSS bounce for a falling Z and VDD droop for a rising Z, each ratio at most 0.80.
-     - 6
-     - not built yet
+     - 3
+     - both rows are in ``benches/ebufn_bounce.sp``. On the schematic in the run of 2026-12-22
+       the split driver gives 1.56 to 2.12 times the reference's VSS bounce and 1.24 to 1.77
+       times its VDD droop, so both rows are open

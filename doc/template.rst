@@ -105,15 +105,18 @@ note was not read here.
 
 The template is 5.04 um tall against the kit's 3.78 um, 1.33 times. The isolation strip, the
 nmosi.b enclosure and the 0.70 um gap between the bands account for the difference. X1 and X2
-cells keep the kit's widths. The INV X1 area below is taken from the SIZE of the committed LEF
-(``make lef``) and of the kit's standard-cell LEF.
+cells keep the kit's widths. The areas below are taken from the SIZE of the committed LEF
+(``make lef``) and of the kit's standard-cell LEF, and the Olive areas agree with the
+``area_um2`` figures of ``signoff run signoff/olive.toml``.
 
-===================  ==================  ============  ============
-Cell                 Size (um)           Area (um2)    Ratio
-===================  ==================  ============  ============
-``olive_inv_x1``     1.44 x 5.04         7.2576        1.33
-``sg13g2_inv_1``     1.44 x 3.78         5.4432        1.00
-===================  ==================  ============  ============
+=====================  ==================  ============  ==================
+Cell                   Size (um)           Area (um2)    Kit cell, ratio
+=====================  ==================  ============  ==================
+``olive_inv_x1``       1.44 x 5.04         7.2576        ``sg13g2_inv_1``,
+                                                         5.4432 um2, 1.33
+``olive_nand2_x1``     1.92 x 5.04         9.6768        ``sg13g2_nand2_1``,
+                                                         7.2576 um2, 1.33
+=====================  ==================  ============  ==================
 
 The specification's area budget for X1 and X2 cells is 1.40 times the kit's cell.
 

@@ -1,0 +1,37 @@
+* ============================================================================
+* cells/olive_ebufn_x2.cdl  Tri-state buffer with split output, drive 2
+* ============================================================================
+.SUBCKT olive_ebufn_x2 A TE_B Z VDD VSS VNW VPW
+*.PININFO A:I TE_B:I Z:O VDD:B VSS:B VNW:B VPW:B
+* Enable
+MN0 en TE_B VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MP0 en TE_B VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+
+* NAND of A and en to the PMOS legs
+MN1 pg A n1 VPW sg13_lv_nmos w=0.39u l=0.13u
+MN2 n1 en VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MP1 pg A VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+MP2 pg en VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+
+* Leg 2 PMOS gate, on through MN3 and off through MP3 and MP4
+MN3 pg2 VDD pg VPW sg13_lv_nmos w=0.15u l=0.13u
+MP3 pg2 A VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+MP4 pg2 en VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+
+* NOR of A and TE_B to the NMOS legs
+MN4 ng A VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MN5 ng TE_B VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MP5 ng A p1 VNW sg13_lv_pmos w=0.52u l=0.13u
+MP6 p1 TE_B VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+
+* Leg 2 NMOS gate, on through MP7 and off through MN6 and MN7
+MP7 ng2 VSS ng VNW sg13_lv_pmos w=0.15u l=0.13u
+MN6 ng2 A VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MN7 ng2 TE_B VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+
+* Output legs
+MN8 Z ng VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MN9 Z ng2 VSS VPW sg13_lv_nmos w=0.39u l=0.13u
+MP8 Z pg VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+MP9 Z pg2 VDD VNW sg13_lv_pmos w=0.52u l=0.13u
+.ENDS

@@ -15,16 +15,6 @@ INV = CELLS / "olive_inv_x1.toml"
 
 
 @pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def row(table):
-    return template.load(table)
-
-
-@pytest.fixture(scope="module")
 def gds(tmp_path_factory, table, row):
     folder = tmp_path_factory.mktemp("gds")
     for name in NAMES:

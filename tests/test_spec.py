@@ -12,16 +12,6 @@ CELLS = rules.ROOT / "cells"
 CASES = rules.ROOT / "tests" / "cases" / "specs"
 
 
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def row(table):
-    return template.load(table)
-
-
 # ----------------------------------------------------------------------------
 # Committed specs
 # ----------------------------------------------------------------------------

@@ -13,16 +13,6 @@ CELLS = ["olive_tap", "olive_inv_x1", "olive_fill_x1"]
 
 
 @pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def row(table):
-    return template.load(table)
-
-
-@pytest.fixture(scope="module")
 def choices():
     return tomllib.loads(template.TEMPLATE.read_text())
 

@@ -38,6 +38,15 @@ finding tables is not written yet.
      - Each cell between taps in the kit's DRC, in ``signoff run signoff/olive.toml``.
    * - ``signoff`` ``abutment``
      - Every pair of row cells in every flip, rows sharing rails, in the same run.
+   * - ``benches/ebufn_bounce.sp``
+     - Output di/dt, lead bounce and delay of EBUFN X2 over the single-leg reference, rows
+       ``ebufn_x2_didt_*``, ``ebufn_x2_bounce_*`` and ``ebufn_x2_delay_*`` at every corner.
+   * - ``tests/test_ebufn_bounce.py``
+     - L di/dt of the reference against its VSS lead peak at tt (within 30 %), and the di/dt
+       ratios at a 0.5 ps step against those at 1 ps (within 5 %).
+   * - ``benches/ebufn_drive.sp`` and ``tests/test_ebufn_drive.py``
+     - EBUFN X2 output current over the kit's ``sg13g2_ebufn_2``, graded at the run corners and
+       reported at the standby corners, and the tt currents against a hand calculation.
 
 A test that is not written yet belongs to one of the parts in the order of work of the Olive
 architecture, section 14, which are numbered as follows.
@@ -213,9 +222,9 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
        and 1.04 um PMOS.
      - ``benches/ebufn_drive.sp`` (ratio 0.9 to 1.1) and ``tests/test_ebufn_drive.py``, which
        holds the tt schematic currents within 10 % of the one-device currents scaled to 0.78 um
-       and 1.04 um. In ``signoff run signoff/olive.toml`` of 2026-12-22 on the schematic, the NMOS
-       ratio is 0.97 and 0.95 in the run set but 0.88 and 0.85 in the standby set.
-     - schematic only, standby NMOS drive open
+       and 1.04 um. In ``signoff sim signoff/olive.toml drive --schematic`` of 2026-12-22 the
+       NMOS ratio is 0.97 (tt) and 0.95 (ss) in the run set. The standby set is finding 11.
+     - in place
    * - 8
      - The bias-switch bench cannot judge a floating output. EBUFN X2 with TE_B high and Z
        unloaded sits at 0.94 V at tt, 0.26 V from VDD against the 0.12 V allowed, before the
@@ -225,6 +234,31 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
        turn and its current must stay below 1 nA.
      - Bias-switch bench on ``olive_ebufn_x2`` with TE_B high.
      - not written yet
+   * - 10
+     - The bounce bench measured A's input edge, not the legs. With an ideal 50 ps edge on A and
+       a few fF on the cell's rails, the lead peak of both the split cell and the reference fell
+       inside A's edge, because the kick through A's gate capacitance rang in the 1 nH lead. The
+       ratio read 1.24 to 2.12 and moved with the time step (1.50 at 1 ps and 1.24 at 10 ps,
+       VDD, tt). Longer leg-2 series devices did not move it.
+     - high
+     - A is driven by ``olive_inv_x1`` on the driver's lead-fed rails, with 1 pF of decoupling
+       and a 1 ps step. L di/dt of the output current has rows of its own, and the lead rows keep
+       0.80 on the new bench. The single-leg reference is fixed.
+     - ``ebufn_x2_didt_fall`` and ``_rise`` (0.54 to 0.57 on the schematic of the drawn circuit),
+       ``ebufn_x2_bounce_vss`` and ``_vdd``, and ``tests/test_ebufn_bounce.py``. The design
+       note ``doc/ebufn.rst`` records four pre-driver attempts on the lead rows.
+     - in place, VDD lead row open at the slow corners (out of reach)
+   * - 11
+     - The standby set was graded on drive. The standby bias lowers the EBUFN NMOS drive to 0.88
+       (tt) and 0.85 (ss) of the kit's, against 0.9, while the specification reports the standby
+       delay penalty and does not grade it.
+     - medium
+     - The drive rows are graded at the run corners, and the standby drive is reported beside
+       them.
+     - ``ebufn_x2_drive_nmos`` and ``_pmos`` with ``corners`` set to the run corners, and the
+       reported rows ``ebufn_x2_drive_nmos_standby`` and ``_pmos_standby`` (0.88 and 0.85 for
+       the NMOS in ``signoff sim`` of 2026-12-22).
+     - in place
 
 5. Budgets
 ----------
@@ -266,7 +300,7 @@ test or run that holds it in the project.
 6. Second review of the plan
 ----------------------------
 
-A second review of the plan found the four cases below by reading it; it simulated nothing.
+A second review of the plan found the four cases below by reading it, without simulation.
 Each case is numbered as in that review and assigned to the part that takes it. Its status is
 updated when that part lands.
 
@@ -305,6 +339,8 @@ updated when that part lands.
        on a rising Z.
      - Measure VSS bounce for a falling Z and VDD droop for a rising Z, each ratio at most 0.80.
      - 3
-     - both rows are in ``benches/ebufn_bounce.sp``. On the schematic in the run of 2026-12-22
-       the split driver gives 1.56 to 2.12 times the reference's VSS bounce and 1.24 to 1.77
-       times its VDD droop, so both rows are open
+     - fixed. ``benches/ebufn_bounce.sp`` reports the VSS lead on a falling Z and the VDD lead on
+       a rising Z, and the output di/dt for both edges, each with its own row. On the old bench
+       (ideal edge on A) the split driver gave 1.56 to 2.12 times the reference's VSS bounce and
+       1.24 to 1.77 times its VDD droop. On the new bench the drawn circuit's schematic gives
+       0.65 to 0.78 (VSS) and 0.63 to 0.89 (VDD), so the VDD row stays open at the slow corners

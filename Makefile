@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all gds lef extract signoff test clean clean-cells rules-doc
+.PHONY: all gds lef extract lib views signoff test clean clean-cells rules-doc
 
 all: signoff
 
@@ -25,8 +25,21 @@ lef: gds
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: lef
+signoff: lef lib
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+# make lib writes build/lib and build/verilog, which the rebuilt check compares
+# with the committed views. make views copies them over the committed ones.
+lib: extract
+	$(PYTHON) -m olive characterise $(if $(JOBS),--jobs $(JOBS))
+
+views: lib
+	mkdir -p lib verilog
+	cp build/lib/olive_*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
 # Rule table probe
@@ -41,7 +54,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 clean-cells:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/signoff build/extracted build/char build/lib build/verilog
 
 clean:
 	rm -rf build

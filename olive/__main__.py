@@ -2,21 +2,61 @@
 # olive/__main__.py  Command line of the Olive generator
 # ============================================================================
 import argparse
+import datetime
+import os
 import sys
+import time
 from pathlib import Path
 
-import datetime
-import time
-
-from olive import draw, kitdrc, lef, probe, rules, spec, template
+from olive import characterise, draw, kitdrc, lef, liberty, logic, probe, rules, spec, template
 
 CELLS = Path("cells")
+VERILOG_CORNER = "run_typ_1p20V_25C"
 
 
 def cell_specs(names):
     if names:
         return [CELLS / f"{name}.toml" for name in names]
     return sorted(CELLS.glob("*.toml"))
+
+
+def title(path):
+    """The description on a file's banner line."""
+    for line in Path(path).read_text().splitlines()[:4]:
+        text = line.lstrip("*#/ ").strip()
+        if text.startswith(str(path)) and "  " in text:
+            return text.split("  ", 1)[1].strip()
+    return Path(path).stem
+
+
+def corner_title(corner):
+    group = "Run set" if corner.name.startswith("run") else "Standby set"
+    process = {"tt": "typ", "ss": "slow", "ff": "fast"}.get(corner.process, corner.process)
+    return (f"{group}, {process} {corner.vdd:.2f} V {corner.temp:g} C, VPW {corner.vpw:g} V, "
+            f"VNW {corner.vnw:g} V")
+
+
+def run_characterise(args):
+    start = time.time()
+    names = args.cells or characterise.library_cells()
+    corners = characterise.load_corners(names=args.corners)
+    cells = [characterise.load_cell(name, netlist=Path(args.netlists) / f"{name}.spice") for name in names]
+    results = characterise.characterise(cells, corners, args.runs, max(1, args.jobs))
+    characterise.save(results, args.runs)
+
+    for corner in corners:
+        path = Path(args.lib) / f"olive_{corner.name}.lib"
+        print(liberty.write(corner, results[corner.name], path, corner_title(corner)))
+    if args.verilog_corner in results:
+        folder = Path(args.verilog)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, result in results[args.verilog_corner].items():
+            path = folder / f"{name}.v"
+            path.write_text(liberty.verilog(result, args.verilog_corner, title(CELLS / f"{name}.cdl")))
+            print(path)
+    print(f"characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
+          f"in {time.time() - start:.0f} s")
+    return 0
 
 
 def main(argv=None):
@@ -29,7 +69,23 @@ def main(argv=None):
     commands.add_parser("template")
     command = commands.add_parser("probe")
     command.add_argument("--doc", default="doc/rules.rst")
+    command = commands.add_parser("characterise")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--corners", nargs="*")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--runs", default="build/char")
+    command.add_argument("--lib", default="build/lib")
+    command.add_argument("--verilog", default="build/verilog")
+    command.add_argument("--verilog-corner", default=VERILOG_CORNER)
     args = parser.parse_args(argv)
+
+    if args.command == "characterise":
+        try:
+            return run_characterise(args)
+        except (characterise.CharacteriseError, liberty.LibertyError, logic.LogicError) as error:
+            print(f"olive: {error}", file=sys.stderr)
+            return 1
 
     try:
         table = rules.load()

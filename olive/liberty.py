@@ -155,10 +155,9 @@ def cell_lines(result):
     lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};",
              f"    cell_leakage_power : {number(sum(item['pw'] for item in leakage) / len(leakage))};"]
     for item in leakage:
-        lines += ["    leakage_power () {", f"      value : {number(item['pw'])};"]
         if item["when"]:
-            lines.append(f'      when : "{item["when"]}";')
-        lines.append("    }")
+            lines += ["    leakage_power () {", f"      value : {number(item['pw'])};",
+                      f'      when : "{item["when"]}";', "    }"]
     for supply in SUPPLIES:
         lines += [f"    pg_pin ({supply}) {{", f'      voltage_name : "{supply}";',
                   f"      pg_type : {PG_TYPES[supply]};"]
@@ -235,7 +234,8 @@ def verilog(result, corner_name, title):
     lines = ["// ============================================================================",
              f"// verilog/{name}.v  {title}",
              "// ============================================================================",
-             f"// Written by {COMMAND} with delays of {corner_name}; do not edit.",
+             f"// Written by {COMMAND}" + (f" with delays of {corner_name}" if result["arcs"] else "")
+             + "; do not edit.",
              "`timescale 1ns / 1ps", "`celldefine", f"module {name} ({', '.join(ports)});"]
     width = max(len("output"), 5)
     for port in ports:

@@ -1,0 +1,25 @@
+// ============================================================================
+// verilog/olive_inv_x1.v  Inverter, drive 1
+// ============================================================================
+// Written by python3 -m olive characterise (make lib) with delays of run_typ_1p20V_25C; do not edit.
+`timescale 1ns / 1ps
+`celldefine
+module olive_inv_x1 (A, Y, VDD, VSS, VNW, VPW);
+  input  A;
+  output Y;
+  input  VDD;
+  input  VSS;
+  input  VNW;
+  input  VPW;
+
+  // Supplies
+  wire powered = VDD & ~VSS & VNW & ~VPW;
+
+  // Function
+  assign Y = powered ? (~A) : 1'bx;
+
+  specify
+    (A => Y) = (0.33174, 0.300966);
+  endspecify
+endmodule
+`endcelldefine

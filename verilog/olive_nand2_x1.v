@@ -1,0 +1,27 @@
+// ============================================================================
+// verilog/olive_nand2_x1.v  Two-input NAND, drive 1
+// ============================================================================
+// Written by python3 -m olive characterise (make lib) with delays of run_typ_1p20V_25C; do not edit.
+`timescale 1ns / 1ps
+`celldefine
+module olive_nand2_x1 (A, B, Y, VDD, VSS, VNW, VPW);
+  input  A;
+  input  B;
+  output Y;
+  input  VDD;
+  input  VSS;
+  input  VNW;
+  input  VPW;
+
+  // Supplies
+  wire powered = VDD & ~VSS & VNW & ~VPW;
+
+  // Function
+  assign Y = powered ? (~(A & B)) : 1'bx;
+
+  specify
+    (A => Y) = (0.33369, 0.412682);
+    (B => Y) = (0.33616, 0.405953);
+  endspecify
+endmodule
+`endcelldefine

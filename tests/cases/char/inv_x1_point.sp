@@ -1,0 +1,34 @@
+Olive INV X1 delay and slew at one grid point, written apart from the characteriser
+* ============================================================================
+* tests/cases/char/inv_x1_point.sp  INV X1 at 0.3294 ns and 0.0648 pF, run typ
+* ============================================================================
+* The test replaces MODELS with the kit's ngspice model folder. The two devices
+* are those of cells/olive_inv_x1.cdl. The input is a straight ramp whose 20 to
+* 80 % time is 0.3294 ns, so it runs from 0 to VDD in 0.549 ns.
+
+.lib MODELS/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
+
+* ----------------------------------------------------------------------------
+* Inverter and load
+* ----------------------------------------------------------------------------
+XMN0 y a 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XMP0 y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+Vdd  vdd 0 {vdd}
+Cl   y 0 0.0648p
+Va   a 0 pwl(0 0 1n 0 1.549n {vdd} 6n {vdd} 6.549n 0)
+
+* ----------------------------------------------------------------------------
+* Delays at 50 %, slews from 20 to 80 %
+* ----------------------------------------------------------------------------
+.control
+tran 1p 12n 0 10p
+meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+echo figures
+print fall_delay rise_delay fall_slew rise_slew
+.endc
+.end

@@ -1,0 +1,145 @@
+# ============================================================================
+# tests/test_characterise_sim.py  Characteriser against separate ngspice runs
+# ============================================================================
+import os
+import re
+import subprocess
+
+import pytest
+
+from olive import characterise, liberty
+
+CELLS = characterise.ROOT / "cells"
+CASES = characterise.ROOT / "tests" / "cases" / "char"
+ROW = 3
+COLUMN = 3
+
+
+def corner(name):
+    return characterise.load_corners(names=[name])[0]
+
+
+def inverter():
+    return characterise.load_cell("olive_inv_x1", netlist=CELLS / "olive_inv_x1.cdl")
+
+
+def hand_run(case, folder):
+    """A deck of tests/cases/char run as written, with the kit's model folder."""
+    models = characterise.kit_models()
+    text = (CASES / case).read_text().replace("MODELS", str(models / "models"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(characterise.spiceinit(models))
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\S+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# One grid point against a hand-written deck
+# ----------------------------------------------------------------------------
+def test_inverter_point_matches_hand_deck(tmp_path):
+    typ = corner("run_typ_1p20V_25C")
+    cell = inverter()
+    switch = characterise.switches(cell)[0]
+    slew = characterise.SLEWS[ROW]
+    lines, names, _ = characterise.switch_deck(cell, typ, switch, slew, characterise.kit_models())
+    job = characterise.Job(tmp_path / "char", "\n".join(lines) + "\n", cell.netlist, names)
+    _, figures = characterise.run(job)
+    edges = characterise.switch_edges(figures, switch, slew, typ.vdd)
+    measured = {"fall": edges[1][COLUMN], "rise": edges[2][COLUMN]}
+    assert not measured["fall"]["rise"] and measured["rise"]["rise"]
+
+    hand = hand_run("inv_x1_point.sp", tmp_path / "hand")
+    for edge in ("rise", "fall"):
+        assert measured[edge]["delay"] == pytest.approx(hand[f"{edge}_delay"] * 1e9, rel=0.02), edge
+        assert measured[edge]["transition"] == pytest.approx(hand[f"{edge}_slew"] * 1e9, rel=0.02), edge
+
+
+# ----------------------------------------------------------------------------
+# Leakage against the devices run alone
+# ----------------------------------------------------------------------------
+def test_inverter_leakage_matches_lone_devices(tmp_path):
+    standby = corner("standby_typ_1p20V_25C")
+    cell = inverter()
+    lines, names = characterise.leakage_deck(cell, standby, characterise.kit_models())
+    job = characterise.Job(tmp_path / "char", "\n".join(lines) + "\n", cell.netlist, names)
+    _, figures = characterise.run(job)
+    index = characterise.leakage_states(cell).index({"A": 1})
+    measured = figures[f"leak{index}"]
+
+    # Power into each device through every terminal, from its source's current
+    currents = hand_run("inv_x1_leakage_devices.sp", tmp_path / "hand")
+    volts = {"nd": 0.0, "ng": 1.2, "ns": 0.0, "nb": -0.3, "pd": 0.0, "pg": 1.2, "ps": 1.2, "pb": 1.3}
+    hand = sum(-volts[node] * currents[f"i(v{node})"] for node in volts)
+    assert hand > 1e-12
+    assert measured == pytest.approx(hand, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# EBUFN X2 from its schematic
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def ebufn(tmp_path_factory):
+    cell = characterise.load_cell("olive_ebufn_x2", netlist=CELLS / "olive_ebufn_x2.cdl")
+    typ = corner("run_typ_1p20V_25C")
+    results = characterise.characterise([cell], [typ], tmp_path_factory.mktemp("ebufn"),
+                                        max(2, os.cpu_count() or 1))
+    return typ, results[typ.name]["olive_ebufn_x2"]
+
+
+def arc(result, kind, pin):
+    return next(item for item in result["arcs"] if item["kind"] == kind and item["pin"] == pin)
+
+
+def test_ebufn_data_arc(ebufn):
+    _, result = ebufn
+    data = arc(result, "combinational", "A")
+    assert data["sense"] == "positive_unate"
+    for edge in ("rise", "fall"):
+        delay = data["tables"][edge]["delay"][ROW][COLUMN]
+        assert 0.05 < delay < 1.0, edge
+
+
+def test_ebufn_enable_and_disable(ebufn):
+    _, result = ebufn
+    enable = arc(result, "three_state_enable", "TE_B")
+    disable = arc(result, "three_state_disable", "TE_B")
+    assert enable["sense"] == "negative_unate"
+    assert disable["sense"] == "positive_unate"
+    for edge in ("rise", "fall"):
+        assert 0.02 < enable["tables"][edge]["delay"][ROW][COLUMN] < 1.5, edge
+        delays = [row[COLUMN] for row in disable["tables"][edge]["delay"]]
+        assert all(0 < delay < 0.5 for delay in delays), edge
+        # A disable moves no load
+        assert disable["tables"][edge]["delay"][ROW][0] == disable["tables"][edge]["delay"][ROW][6]
+
+
+def test_ebufn_z_capacitance_with_driver_off(ebufn):
+    _, result = ebufn
+    capacitance = result["capacitance"]["Z"]
+    assert len(capacitance["rise"]) == 2
+    for value in capacitance["rise"] + capacitance["fall"]:
+        assert 0.001 < value < 0.02
+
+
+def test_ebufn_leakage_with_z_held_at_each_rail(ebufn):
+    _, result = ebufn
+    whens = [item["when"] for item in result["leakage"]]
+    assert "A&TE_B&!Z" in whens and "A&TE_B&Z" in whens and "A&!TE_B" in whens
+    assert all(item["pw"] > 0 for item in result["leakage"])
+
+
+def test_ebufn_liberty_cell(ebufn):
+    _, result = ebufn
+    text = "\n".join(liberty.cell_lines({**result, "area": 1.0}))
+    assert 'three_state : "TE_B";' in text
+    assert text.count("timing_type : three_state_enable;") == 1
+    assert text.count("timing_type : three_state_disable;") == 1
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.cell_lines(result)

@@ -20,6 +20,13 @@ def cell_specs(names):
     return sorted(CELLS.glob("*.toml"))
 
 
+def cores():
+    """Cores this process may run on, which taskset can narrow below os.cpu_count()."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def title(path):
     """The description on a file's banner line."""
     for line in Path(path).read_text().splitlines()[:4]:
@@ -72,7 +79,7 @@ def main(argv=None):
     command = commands.add_parser("characterise")
     command.add_argument("cells", nargs="*")
     command.add_argument("--corners", nargs="*")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    command.add_argument("--jobs", type=int, default=cores())
     command.add_argument("--netlists", default="build/extracted")
     command.add_argument("--runs", default="build/char")
     command.add_argument("--lib", default="build/lib")

@@ -11,7 +11,7 @@ The two commands below run on a fresh machine from the repository root, after `.
 | `make`      | builds every cell's GDS and LEF and runs `signoff run signoff/olive.toml`     |
 | `make test` | runs the project's tests (pytest)                                             |
 
-Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell) and `make signoff`.
+Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell), `make lib` (characterisation of the extracted cells into `build/lib` and `build/verilog`), `make views` (copies those over the committed Liberty and Verilog) and `make signoff`. `make lib JOBS=2` limits the number of ngspice runs at a time, which otherwise is the number of cores the process may use.
 
 ## 2. Sign-off
 
@@ -26,10 +26,12 @@ The flow uses the tools that the machine provides: KLayout 0.30 with its Python 
 | folder    | contents                                                        |
 |-----------|-----------------------------------------------------------------|
 | `rules/`  | rule table and row template                                     |
-| `olive/`  | generator, LEF writer and DRC runner (Python package)           |
+| `olive/`  | generator, LEF writer, DRC runner and characteriser (Python package) |
 | `cells/`  | one generator spec (`CELL.toml`) and one hand-written CDL per cell |
 | `lef/`    | committed LEF, written by `make lef`                             |
+| `lib/`    | committed Liberty of the run and standby sets, written by `make lib`, and the cell functions |
+| `verilog/`| committed Verilog models, written by `make lib`                  |
 | `signoff/`| sign-off configuration and the pending list                      |
-| `doc/`    | template datasheet and design-review table                       |
+| `doc/`    | template and characterisation datasheets, design-review table    |
 | `tests/`  | pytest, with `tests/cases/` for inputs written here              |
 | `build/`  | everything generated and not committed                          |

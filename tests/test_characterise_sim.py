@@ -23,11 +23,14 @@ def inverter():
     return characterise.load_cell("olive_inv_x1", netlist=CELLS / "olive_inv_x1.cdl")
 
 
-def hand_run(case, folder):
+def hand_run(case, folder, cell=None):
     """A deck of tests/cases/char run as written, with the kit's model folder."""
     models = characterise.kit_models()
     text = (CASES / case).read_text().replace("MODELS", str(models / "models"))
     folder.mkdir(parents=True, exist_ok=True)
+    if cell is not None:
+        (folder / "cell.spice").write_text(cell.netlist)
+        text = text.replace(".include CELL", ".include cell.spice")
     (folder / ".spiceinit").write_text(characterise.spiceinit(models))
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -84,11 +87,14 @@ def test_inverter_leakage_matches_lone_devices(tmp_path):
 # ----------------------------------------------------------------------------
 # EBUFN X2 from its schematic
 # ----------------------------------------------------------------------------
+def ebufn_cell():
+    return characterise.load_cell("olive_ebufn_x2", netlist=CELLS / "olive_ebufn_x2.cdl")
+
+
 @pytest.fixture(scope="module")
 def ebufn(tmp_path_factory):
-    cell = characterise.load_cell("olive_ebufn_x2", netlist=CELLS / "olive_ebufn_x2.cdl")
     typ = corner("run_typ_1p20V_25C")
-    results = characterise.characterise([cell], [typ], tmp_path_factory.mktemp("ebufn"),
+    results = characterise.characterise([ebufn_cell()], [typ], tmp_path_factory.mktemp("ebufn"),
                                         max(2, os.cpu_count() or 1))
     return typ, results[typ.name]["olive_ebufn_x2"]
 
@@ -143,3 +149,12 @@ def test_ebufn_liberty_cell(ebufn):
     assert text.count("timing_type : three_state_disable;") == 1
     with pytest.raises(liberty.LibertyError, match="no LEF"):
         liberty.cell_lines(result)
+
+
+def test_ebufn_enable_and_disable_match_hand_deck(ebufn, tmp_path):
+    _, result = ebufn
+    hand = hand_run("ebufn_x2_point.sp", tmp_path, ebufn_cell())
+    enable = arc(result, "three_state_enable", "TE_B")["tables"]["rise"]["delay"][ROW][COLUMN]
+    disable = arc(result, "three_state_disable", "TE_B")["tables"]["fall"]["delay"][ROW][COLUMN]
+    assert enable == pytest.approx(hand["enable_rise"] * 1e9, rel=0.02)
+    assert disable == pytest.approx(hand["disable_fall"] * 1e9, rel=0.02)

@@ -281,7 +281,6 @@ class Job:
     netlist: str
     names: list
     key: tuple = ()
-    window: dict = field(default_factory=dict)
 
 
 def supplies(index):
@@ -313,10 +312,10 @@ def edges(slew_ns):
     return first, second, second + length + SETTLE_NS
 
 
-def pwl(slew_ns, start_high, vdd="vdd"):
+def pwl(slew_ns, start_high):
     first, second, _ = edges(slew_ns)
     length = ramp(slew_ns)
-    initial, moved = ("{%s}" % vdd, "0") if start_high else ("0", "{%s}" % vdd)
+    initial, moved = ("{vdd}", "0") if start_high else ("0", "{vdd}")
     points = [(0, initial), (first, initial), (first + length, moved), (second, moved), (second + length, initial)]
     return "pwl(" + " ".join(f"{time:.6g}n {level}" for time, level in points) + ")"
 
@@ -398,8 +397,7 @@ def switch_deck(cell, corner, switch, slew, models):
                     f"meas tran toffb when held=$&ion_low fall=1 td={second:.6g}n"]
         names += ["ion", "toff", "toffa", "toffb"]
     control += echo(names) + [".endc", ".end"]
-    window = {"first": first, "second": second, "end": end, "ramp": ramp(slew)}
-    return lines + control, names, window
+    return lines + control, names
 
 
 def capacitance_copies(cell):
@@ -618,11 +616,11 @@ def plan(cell, corner, models, build):
     jobs = []
     for number, switch in enumerate(switches(cell)):
         for row, slew in enumerate(SLEWS):
-            lines, names, window = switch_deck(cell, corner, switch, slew, models)
+            lines, names = switch_deck(cell, corner, switch, slew, models)
             side = "".join(f"_{name}{level}" for name, level in switch.side.items())
             folder = base / f"{switch.pin}_{switch.output}{side}_slew{row}"
             jobs.append(Job(folder, "\n".join(lines) + "\n", cell.netlist, names,
-                            (corner.name, cell.name, "switch", number, row), window))
+                            (corner.name, cell.name, "switch", number, row)))
     if cell.inputs or cell.three_state:
         lines, names = capacitance_deck(cell, corner, models)
         jobs.append(Job(base / "capacitance", "\n".join(lines) + "\n", cell.netlist, names,

@@ -51,7 +51,7 @@ def test_inverter_point_matches_hand_deck(tmp_path):
     cell = inverter()
     switch = characterise.switches(cell)[0]
     slew = characterise.SLEWS[ROW]
-    lines, names, _ = characterise.switch_deck(cell, typ, switch, slew, characterise.kit_models())
+    lines, names = characterise.switch_deck(cell, typ, switch, slew, characterise.kit_models())
     job = characterise.Job(tmp_path / "char", "\n".join(lines) + "\n", cell.netlist, names)
     _, figures = characterise.run(job)
     edges = characterise.switch_edges(figures, switch, slew, typ.vdd)

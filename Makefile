@@ -5,8 +5,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
+BIAS_CELLS := olive_inv_x1 olive_nand2_x1
 
-.PHONY: all gds lef extract signoff test clean clean-cells rules-doc
+.PHONY: all gds lef extract signoff bias test clean clean-cells rules-doc
 
 all: signoff
 
@@ -27,6 +28,12 @@ extract: gds
 
 signoff: lef
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Well-bias study on the extracted netlists
+# ----------------------------------------------------------------------------
+bias: extract
+	$(PYTHON) -m olive bias $(BIAS_CELLS)
 
 # ----------------------------------------------------------------------------
 # Rule table probe

@@ -126,6 +126,19 @@ def test_delay_matches_lone_inverter(extracted, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# States
+# ----------------------------------------------------------------------------
+def test_disabled_output_is_held_at_each_rail():
+    cell = bias.CELLS["olive_ebufn_x2"]
+    found = [state.label(cell) for state in bias.states(cell)]
+    assert found == ["A=0 TE_B=0", "A=0 TE_B=1 Z=0", "A=0 TE_B=1 Z=1",
+                     "A=1 TE_B=0", "A=1 TE_B=1 Z=0", "A=1 TE_B=1 Z=1"]
+    volts = bias.levels_of(cell, bias.states(cell)[2], TYP, WORKING)
+    assert volts == {"VDD": 1.2, "VSS": 0.0, "VPW": -0.3, "VNW": 1.3, "A": 0.0, "TE_B": 1.2, "Z": 1.2}
+    assert "Y" not in bias.levels_of(INV, bias.states(INV)[0], TYP, WORKING)
+
+
+# ----------------------------------------------------------------------------
 # Best and standby points
 # ----------------------------------------------------------------------------
 def ratio_table(first, second):

@@ -19,16 +19,19 @@ from olive import rules
 # SG13G2 Process Specification, sections 2.1 and 2.2: VGS of an LV device at
 # most 1.65 V at 125 C, applied here between any two terminals. Junction
 # breakdown of the same sections is 12 V.
-DEVICE_LIMIT_MV  = 1650
+DEVICE_LIMIT_MV   = 1650
 JUNCTION_LIMIT_MV = 12000
 
-STEP_MV   = 30
+# The standby point is chosen one step inside the device limit, which leaves
+# room for the error of the bias generator at the fast corner.
 MARGIN_MV = 30
-SLEW_NS   = 0.174
-LOAD_PF   = 0.039
-SEED      = 1
-SUPPLIES  = ("VDD", "VSS", "VNW", "VPW")
-LIMITS    = rules.ROOT / "signoff" / "olive.limits.toml"
+
+STEP_MV  = 30
+SLEW_NS  = 0.174
+LOAD_PF  = 0.039
+SEED     = 1
+SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
+LIMITS   = rules.ROOT / "signoff" / "olive.limits.toml"
 
 
 class BiasError(Exception):

@@ -281,7 +281,8 @@ test or run that holds it in the project.
      - ``tests/test_template.py``, kit DRC on the probe rows
    * - Standby bias
      - Within 1.65 V between any two device terminals at the fast corner (1.32 V).
-     - Bias study, not written yet (part 4)
+       The standby bias of -0.30 V and VDD + 0.15 V puts 1.62 V across the NMOS.
+     - Bias study (``make bias``), ``tests/test_bias.py`` refuses a point past 0.33 V
    * - p-well contacts
      - 40.5 um2 of p-well a segment (the band from y = 0.62 to 2.63 um over 20.16 um), within
        the recommended one contact per 50 um2. The tap's p+ tie carries one contact.

@@ -11,7 +11,7 @@ The two commands below run on a fresh machine from the repository root, after `.
 | `make`      | builds every cell's GDS and LEF and runs `signoff run signoff/olive.toml`     |
 | `make test` | runs the project's tests (pytest)                                             |
 
-Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell) and `make signoff`.
+Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell) and `make signoff`. `make bias` runs the well-bias study on the extracted netlists and rewrites `doc/bias_table.rst`.
 
 ## 2. Sign-off
 
@@ -30,6 +30,6 @@ The flow uses the tools that the machine provides: KLayout 0.30 with its Python 
 | `cells/`  | one generator spec (`CELL.toml`) and one hand-written CDL per cell |
 | `lef/`    | committed LEF, written by `make lef`                             |
 | `signoff/`| sign-off configuration and the pending list                      |
-| `doc/`    | template datasheet and design-review table                       |
+| `doc/`    | template datasheet, design-review table and well bias note       |
 | `tests/`  | pytest, with `tests/cases/` for inputs written here              |
 | `build/`  | everything generated and not committed                          |

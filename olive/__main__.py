@@ -30,8 +30,8 @@ def run_bias(args):
     day = datetime.date.today().isoformat()
     leakage, delay = bias.write_csv(study, args.out)
     command = " ".join(["python3 -m olive bias", *args.cells])
-    note = (f"{command} on {day}, {study.jobs} ngspice runs on {os.cpu_count()} workers "
-            f"in {seconds:.0f} s")
+    note = (f"``{command}`` on {day} ({study.jobs} ngspice runs on {os.cpu_count()} workers "
+            f"in {seconds:.0f} s)")
     print(bias.write_table(study, args.table, note))
     print(leakage)
     print(delay)

@@ -94,7 +94,7 @@ The figures of this section come from the run named in section 4.
 
 Gate tunnelling sets a floor that no well bias removes. In the run set it is 31 to 91 % of the
 leakage at 25 C and 81 to 99 % at -40 C, and at the deepest point 65 to 98 % and 95 to 100 %
-(Table B). At the standby point the smallest ratio is therefore 0.656 at 25 C and 0.897 at -40 C.
+(Table B). At the standby point the smallest ratio is 0.656 at 25 C and 0.897 at -40 C.
 At 125 C the channel current dominates (gate share 0.01 to 0.26) and the standby ratio is 0.41
 to 0.76. The median standby ratio at the typical corner is 0.671, above the budget of 0.5, and
 the gate current is the reason.

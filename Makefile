@@ -5,8 +5,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
+BIAS_CELLS := olive_inv_x1 olive_nand2_x1
 
-.PHONY: all gds lef extract lib views signoff test clean clean-cells rules-doc
+.PHONY: all gds lef extract lib views signoff bias test clean clean-cells rules-doc
 
 all: signoff
 
@@ -40,6 +41,12 @@ views: lib
 	mkdir -p lib verilog
 	cp build/lib/olive_*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# ----------------------------------------------------------------------------
+# Well-bias study on the extracted netlists
+# ----------------------------------------------------------------------------
+bias: extract
+	$(PYTHON) -m olive bias $(BIAS_CELLS)
 
 # ----------------------------------------------------------------------------
 # Rule table probe

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from olive import characterise, draw, kitdrc, lef, liberty, logic, probe, rules, spec, template
+from olive import bias, characterise, draw, kitdrc, lef, liberty, logic, probe, rules, spec, template
 
 CELLS = Path("cells")
 VERILOG_CORNER = "run_typ_1p20V_25C"
@@ -66,6 +66,24 @@ def run_characterise(args):
     return 0
 
 
+def run_bias(args):
+    unknown = [name for name in args.cells if name not in bias.CELLS]
+    if unknown:
+        raise bias.BiasError(f"no bias plan for {', '.join(unknown)}")
+    start = time.time()
+    study = bias.run_study(args.cells, build=args.out)
+    seconds = time.time() - start
+    day = datetime.date.today().isoformat()
+    leakage, delay = bias.write_csv(study, args.out)
+    command = " ".join(["python3 -m olive bias", *args.cells])
+    note = (f"``{command}`` on {day} ({study.jobs} ngspice runs on {os.cpu_count()} workers "
+            f"in {seconds:.0f} s)")
+    print(bias.write_table(study, args.table, note))
+    print(leakage)
+    print(delay)
+    print(note)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="olive")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +103,10 @@ def main(argv=None):
     command.add_argument("--lib", default="build/lib")
     command.add_argument("--verilog", default="build/verilog")
     command.add_argument("--verilog-corner", default=VERILOG_CORNER)
+    command = commands.add_parser("bias")
+    command.add_argument("cells", nargs="*", default=["olive_inv_x1", "olive_nand2_x1"])
+    command.add_argument("--table", default="doc/bias_table.rst")
+    command.add_argument("--out", default="build/bias")
     args = parser.parse_args(argv)
 
     if args.command == "characterise":
@@ -116,11 +138,13 @@ def main(argv=None):
             if misses:
                 print(f"olive: rows not shown binding: {', '.join(misses)}", file=sys.stderr)
                 return 1
+        elif args.command == "bias":
+            run_bias(args)
         elif args.command == "template":
             for key, value in row.table().items():
                 print(f"{key:18} {value}")
     except (rules.RuleError, spec.SpecError, draw.DrawError, lef.LefError, probe.ProbeError,
-            kitdrc.DrcError) as error:
+            kitdrc.DrcError, bias.BiasError) as error:
         print(f"olive: {error}", file=sys.stderr)
         return 1
     return 0

@@ -122,9 +122,11 @@ slow, fall               0.4059 ns   0.4401 ns   8.4 %
 5. Run time
 -----------
 
-``taskset -c 0,1 make lib`` took 61 s wall time on 2026-12-22 for INV X1, NAND2 X1, the tap and
-FILL X1 at the four corners, GDS and extraction included (``/usr/bin/time -v``). The limit is 15
-minutes on two cores.
+``taskset -c 0,1 make lib`` took 64 s wall time on 2026-12-22 with two workers, for INV X1,
+NAND2 X1, the tap and FILL X1 at the four corners, GDS and extraction included
+(``/usr/bin/time``). EBUFN X2, characterised from its schematic at the four corners on the same
+two cores, took 340 s in a run that shared the machine with a sign-off run, so the library with
+EBUFN X2 is expected to take about 7 minutes. The limit is 15 minutes on two cores.
 
 6. Open items
 -------------

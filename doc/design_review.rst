@@ -247,7 +247,7 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
      - ``ebufn_x2_didt_fall`` and ``_rise`` (0.54 to 0.57 on the schematic of the drawn circuit),
        ``ebufn_x2_bounce_vss`` and ``_vdd``, and ``tests/test_ebufn_bounce.py``. The design
        note ``doc/ebufn.rst`` records four pre-driver attempts on the lead rows.
-     - in place, VDD lead row open at the slow corners (out of reach)
+     - in place, both lead rows open at the slow corners (out of reach)
    * - 11
      - The standby set was graded on drive. The standby bias lowers the EBUFN NMOS drive to 0.88
        (tt) and 0.85 (ss) of the kit's, against 0.9, while the specification reports the standby
@@ -343,5 +343,6 @@ updated when that part lands.
      - fixed. ``benches/ebufn_bounce.sp`` reports the VSS lead on a falling Z and the VDD lead on
        a rising Z, and the output di/dt for both edges, each with its own row. On the old bench
        (ideal edge on A) the split driver gave 1.56 to 2.12 times the reference's VSS bounce and
-       1.24 to 1.77 times its VDD droop. On the new bench the drawn circuit's schematic gives
-       0.65 to 0.78 (VSS) and 0.63 to 0.89 (VDD), so the VDD row stays open at the slow corners
+       1.24 to 1.77 times its VDD droop. On the new bench, in ``signoff run`` of 2026-12-22, the
+       drawn circuit's schematic gives 0.62 to 1.00 (VSS) and 0.62 to 0.97 (VDD), so both rows
+       stay open at the slow corners

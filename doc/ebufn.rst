@@ -160,11 +160,29 @@ attempt 3) it was 0.905 and 0.882.
 4. Result
 ---------
 
-The cell of attempt 4 meets the di/dt, VSS lead and delay rows at every corner on the schematic,
-and the VDD lead row at the typical corners. At the slow corners the VDD peak falls at the end
-of the 50 ps input ramp for the split cell and for the reference alike, and no pre-driver
-change tried here brought it below 0.86. In attempt 2, a cell with the reference's own NAND and
-NOR and leg 1 alone gave 1.11 there, which points to the input stage that the two drivers share
-rather than to the legs. The VDD row is marked out of reach in the
-sign-off configuration with the four attempts above and stays in ``signoff/pending`` with its
+The cell of attempt 4 is the drawn circuit. With the driving inverter's schematic it meets the
+di/dt, VSS lead and delay rows at every corner, and the VDD lead row at the typical corners. At
+the slow corners the VDD peak falls at the end of the 50 ps input ramp for the split cell and
+for the reference alike, and no pre-driver change tried here brought it below 0.86. In attempt
+2, a cell with the reference's own NAND and NOR and leg 1 alone gave 1.11 there, which points to
+the input stage that the two drivers share rather than to the legs.
+
+The sign-off judges the bench with every laid-out cell as extracted, so ``signoff run`` drives A
+from the extracted ``olive_inv_x1``. Its wiring capacitance shifts the bursts, and the same
+schematic of EBUFN X2 then gives the ratios below (``signoff run signoff/olive.toml --only spec``
+of 2026-12-22).
+
+=========================  =======  =======  =============  =============  =============  =============
+Corner                     VSS      VDD      di/dt fall     di/dt rise     delay fall     delay rise
+=========================  =======  =======  =============  =============  =============  =============
+run_typ_1p20V_25C          0.704    0.619    0.566          0.538          1.041          0.993
+run_slow_1p08V_125C        1.005    0.973    0.534          0.545          1.056          0.999
+standby_typ_1p20V_25C      0.622    0.777    0.569          0.556          1.046          0.994
+standby_slow_1p08V_125C    0.849    0.921    0.532          0.562          1.064          0.999
+=========================  =======  =======  =============  =============  =============  =============
+
+The output di/dt, which the split is for, is about 0.55 of the reference's in every run and
+does not move with the inverter. The lead rows move by up to 0.25 with it, because their peaks
+come from bursts aligned within a few picoseconds. Both lead rows are marked out of reach in the
+sign-off configuration with the four attempts above, and stay in ``signoff/pending`` with their
 measured values.

@@ -1,0 +1,53 @@
+# ============================================================================
+# tests/test_area.py  Cell area against the kit's cells
+# ============================================================================
+import pytest
+
+from olive import area, rules
+
+CASES = rules.ROOT / "tests" / "cases" / "area"
+KIT = (CASES / "kit.lef").read_text()
+
+
+def lef(width, height, cell="olive_inv_x1"):
+    return f"MACRO {cell}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\nEND {cell}\n"
+
+
+def test_committed_cells_within_limit():
+    results = area.check(rules.ROOT / "lef")
+    assert results["olive_inv_x1"][2] == pytest.approx(5.04 / 3.78)
+    assert set(results) >= {"olive_inv_x1", "olive_nand2_x1", "olive_fill_x1"}
+
+
+def test_hand_calculation():
+    # 1.44 x 5.04 against 1.44 x 3.78
+    found, kit, ratio, bound = area.compare("olive_inv_x1", lef(1.44, 5.04), KIT)
+    assert (found, kit, bound) == (pytest.approx(7.2576), pytest.approx(5.4432), 1.40)
+    assert ratio == pytest.approx(1.3333, abs=1e-4)
+
+
+def test_just_past_limit(tmp_path):
+    # 1.40 x 5.4432 = 7.62048 um2 at 5.04 um height is 1.512 um wide
+    (tmp_path / "olive_inv_x1.lef").write_text(lef(1.512, 5.04))
+    assert area.check(tmp_path, pdk_root=None)["olive_inv_x1"][2] == pytest.approx(1.40)
+    (tmp_path / "olive_inv_x1.lef").write_text(lef(1.513, 5.04))
+    with pytest.raises(area.AreaError, match="olive_inv_x1"):
+        area.check(tmp_path)
+
+
+def test_large_drive_limit():
+    assert area.limit("olive_inv_x4") == 1.15
+    assert area.limit("olive_inv_x2") == 1.40
+    with pytest.raises(area.AreaError):
+        area.limit("olive_tap")
+
+
+@pytest.mark.parametrize("cell", ["olive_nand2_x1", "olive_fill_x1", "olive_ebufn_x2"])
+def test_missing_or_garbled_size_fails(cell):
+    with pytest.raises(area.AreaError):
+        area.compare(cell, (CASES / "cells.lef").read_text(), KIT)
+
+
+def test_missing_kit_lef_fails(tmp_path):
+    with pytest.raises(area.AreaError):
+        area.check(rules.ROOT / "lef", pdk_root=tmp_path)

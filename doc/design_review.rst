@@ -173,8 +173,10 @@ area of the kit's cell for X1 and X2 cells and at most 1.15 times for X4 and up.
      - The template is recut to 12 tracks (5.04 um) with an NMOS band of 1.00 um and a PMOS band
        of 1.50 um. X1 and X2 cells at the kit's widths are 1.33 times its area, INV X4 fits
        5 sites (1.11 times) and INV X8 8 sites (1.07 times).
-     - Area figure of each cell against the kit's LEF. The INV X4 area is not written yet.
-     - not written yet (part 7)
+     - ``tests/test_area.py`` holds each drawn cell's LEF size to 1.40 times the kit's cell of
+       the same function and drive (1.15 from X4 up), and reads 1.33 for INV X1, NAND2 X1 and
+       FILL X1. The INV X4 area comes with the cell.
+     - in part, X4 cells not drawn yet (part 7)
    * - 9 (BUF X4)
      - BUF X4 at the kit's device widths. The first-stage PMOS of 1.68 um is wider than the
        1.50 um band, so the cell needs 5 gate columns and 7 sites, 1.17 times the kit's area.

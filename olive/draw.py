@@ -4,6 +4,7 @@
 import math
 import os
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -105,148 +106,390 @@ class Builder:
 # ----------------------------------------------------------------------------
 # Logic cells
 # ----------------------------------------------------------------------------
-def column_widths(spec, rules):
-    """Width of each column along the strips: diffusions and gates, shared by both bands."""
-    count = len(next(iter(spec.strips.values())).nets)
-    for kind, strip in spec.strips.items():
-        if len(strip.nets) != count:
-            raise DrawError(f"{spec.path}: the nmos and pmos strips have different column counts")
-    gate_nets = {}
-    for kind, strip in spec.strips.items():
-        for column in range(1, count, 2):
-            gate_nets.setdefault(column, strip.nets[column])
-            if gate_nets[column] != strip.nets[column]:
-                raise DrawError(f"{spec.path}: gate column {column} has different nets in the two bands")
+BREAK = spec_reader.BREAK
 
-    end = rules.cont_active_enclosure + rules.cont_size + rules.cont_gate_space
-    inner = 2 * rules.cont_gate_space + rules.cont_size
-    widths, contacted = [], {}
-    for column in range(count):
-        if column % 2:
-            widths.append(rules.gate_length)
-            continue
-        needs = 0.0
-        for kind, strip in spec.strips.items():
-            net = strip.nets[column]
-            touched = contacted_net(spec, net)
-            contacted[(kind, column)] = touched
-            edge = column in (0, count - 1)
-            if edge:
-                needs = max(needs, end if touched else rules.active_extension)
-            else:
-                needs = max(needs, inner if touched else rules.poly_space)
-        widths.append(snap_up(needs, rules.grid))
-    return widths, contacted, gate_nets
+
+@dataclass
+class Row:
+    kind: str
+    strip: object
+    bottom: float
+    top: float
+
+    def gate_span(self, column):
+        """Active y span of the gate at column, aligned as the row is."""
+        return self.span(self.strip.gate_width(column))
+
+    def span(self, height):
+        if self.strip.align == "bottom":
+            return self.bottom, round(self.bottom + height, 6)
+        return round(self.top - height, 6), self.top
+
+    def has_gate(self, column):
+        net = self.strip.net(column)
+        return net is not None and net != BREAK
+
+    def is_end(self, column, side):
+        """True when the diffusion at column is where the row's active stops on that side."""
+        neighbour = column + side
+        return self.strip.net(neighbour) in (None, BREAK)
+
+
+def place_rows(spec, template):
+    rows = []
+    for kind, strip in spec.rows:
+        bottom, top = ((template.nmos_bottom, template.nmos_top) if kind == "nmos"
+                       else (template.pmos_bottom, template.pmos_top))
+        if strip.width > round(top - bottom, 6) + 1e-9:
+            raise DrawError(f"{spec.path}: {kind} width {strip.width} exceeds the band of {top - bottom:.2f} um")
+        row = Row(kind, strip, bottom, top)
+        row.bottom, row.top = row.span(strip.width)
+        rows.append(row)
+    return rows
 
 
 def contacted_net(spec, net):
     """Diffusions of ports, wired nets and shared nets get contacts; a lone series node does not."""
-    if net in spec.ports or any(wire.net == net for wire in spec.wires):
+    if net in spec.ports or any(wire.net == net for wire in spec.wires) or any(via.net == net for via in spec.vias):
         return True
-    uses = sum(strip.nets.count(net) for strip in spec.strips.values())
+    uses = sum(strip.nets.count(net) for kind, strip in spec.rows)
     return uses > 1
 
 
-def draw_logic(builder, spec):
-    r, t = builder.rules, builder.template
-    builder.frame()
-    widths, contacted, gate_nets = column_widths(spec, r)
-    length = sum(widths)
-    left = snap((builder.width - length) / 2, r.grid)
-    if left < t.side_margin:
-        raise DrawError(f"{spec.path}: {length:.3f} um of active does not fit {spec.sites} sites")
-    edges = [left]
-    for width in widths:
-        edges.append(round(edges[-1] + width, 6))
-    centre = [round((edges[i] + edges[i + 1]) / 2, 6) for i in range(len(widths))]
-    # End contacts keep Cnt.c to the active edge and Cnt.f to the gate
-    offset = r.cont_active_enclosure + r.cont_size / 2
-    centre[0], centre[-1] = round(edges[0] + offset, 6), round(edges[-1] - offset, 6)
+class Logic:
+    """Column grid, actives, poly and first metal of a logic cell."""
 
-    bands = {}
-    for kind, strip in spec.strips.items():
-        limit = (t.nmos_top - t.nmos_bottom) if kind == "nmos" else (t.pmos_top - t.pmos_bottom)
-        if strip.width > limit + 1e-9:
-            raise DrawError(f"{spec.path}: {kind} width {strip.width} exceeds the band of {limit:.2f} um")
-        if kind == "nmos":
-            bands[kind] = (t.nmos_bottom, round(t.nmos_bottom + strip.width, 6))
-        else:
-            bands[kind] = (round(t.pmos_top - strip.width, 6), t.pmos_top)
-        builder.box("Activ", edges[0], bands[kind][0], edges[-1], bands[kind][1])
+    def __init__(self, builder, spec):
+        self.builder, self.spec = builder, spec
+        self.rules, self.template = builder.rules, builder.template
+        self.rows = place_rows(spec, self.template)
+        self.count = max(row.strip.last for row in self.rows) + 1
+        self.poly_segments()
 
-    # Gates run through both bands
-    low = min(band[0] for band in bands.values()) - r.poly_endcap
-    high = max(band[1] for band in bands.values()) + r.poly_endcap
-    for column in gate_nets:
-        builder.box("GatPoly", edges[column], low, edges[column + 1], high)
+    # ------------------------------------------------------------------------
+    # Poly lines per gate column
+    # ------------------------------------------------------------------------
+    def poly_segments(self):
+        """Per gate column, poly pieces as [net, low, high]; rows of one net next in y share a piece."""
+        r = self.rules
+        segments = {}
+        for column in range(1, self.count, 2):
+            gated = sorted((row for row in self.rows if row.has_gate(column)), key=lambda row: row.bottom)
+            pieces = []
+            for row in gated:
+                net = row.strip.net(column)
+                low, high = row.gate_span(column)
+                if pieces and pieces[-1][0] == net:
+                    pieces[-1][2] = round(high + r.poly_endcap, 6)
+                else:
+                    pieces.append([net, round(low - r.poly_endcap, 6), round(high + r.poly_endcap, 6)])
+            segments[column] = pieces
+        self.segments = segments
+        pad = self.pad_size()
+        for gate in self.spec.gates:
+            piece = self.segment(gate.column, gate.net)
+            y = self.gate_y(gate)
+            piece[1] = round(min(piece[1], y - pad / 2), 6)
+            piece[2] = round(max(piece[2], y + pad / 2), 6)
+        for column, pieces in segments.items():
+            for lower, upper in zip(pieces, pieces[1:]):
+                if upper[1] - lower[2] < r.poly_space - 1e-9:
+                    raise DrawError(f"{self.spec.path}: poly of {lower[0]} and {upper[0]} in column {column} "
+                                    f"lie closer than Gat.b")
+        return segments
 
-    # Diffusion contacts and their straps
-    strap = max(r.metal1_width, r.cont_size)
-    straps = {}
-    for kind, strip in spec.strips.items():
-        bottom, top = bands[kind]
-        for column in range(0, len(strip.nets), 2):
-            if not contacted[(kind, column)]:
-                continue
-            net = strip.nets[column]
-            first, last = builder.contacts(centre[column], bottom + r.cont_active_enclosure,
-                                           top - r.cont_active_enclosure)
-            low_end, high_end = first - r.metal1_cont_endcap, last + r.metal1_cont_endcap
-            if net == "VSS" and kind == "nmos":
-                low_end = 0
-            if net == "VDD" and kind == "pmos":
-                high_end = builder.height
-            if net in ("VDD", "VSS") and not (low_end == 0 or high_end == builder.height):
-                raise DrawError(f"{spec.path}: {net} diffusion in the {kind} band cannot reach its rail")
-            half = strap / 2
-            box = builder.box("Metal1", centre[column] - half, low_end, centre[column] + half, high_end)
-            straps[(kind, column)] = (first + last) / 2
-            builder.pins.append((net, box))
+    def segment(self, column, net):
+        for piece in self.segments.get(column, []):
+            if piece[0] == net:
+                return piece
+        raise DrawError(f"{self.spec.path}: column {column} has no gate of net {net}")
 
-    # Gate contacts: a poly pad between the bands, a Metal1 strip one contact wide
-    pad = snap_up(r.cont_size + 2 * r.cont_poly_enclosure, r.grid)
-    strip = max(r.metal1_width, r.cont_size)
-    length = snap_up(max(r.cont_size + 2 * r.metal1_cont_endcap, r.metal1_area / strip), 2 * r.grid)
-    for gate in spec.gates:
-        column = gate.column
-        y = snap(gate.track * t.track, r.grid)
-        if gate.side == "left" and column + 1 < len(centre):
-            x = centre[column + 1] - strap / 2 - r.metal1_space - strip / 2
-        elif gate.side == "right" and column >= 1:
-            x = centre[column - 1] + strap / 2 + r.metal1_space + strip / 2
-        else:
-            x = centre[column]
-        x = round(x, 6)
-        poly = (round(x - pad / 2, 6), round(y - pad / 2, 6), round(x + pad / 2, 6), round(y + pad / 2, 6))
-        if poly[2] < edges[column] or poly[0] > edges[column + 1]:
-            raise DrawError(f"{spec.path}: gate pad of column {column} misses its gate")
-        for kind, (bottom, top) in bands.items():
-            if y - r.cont_size / 2 < top + r.poly_cont_active_space and y + r.cont_size / 2 > bottom - r.poly_cont_active_space:
-                raise DrawError(f"{spec.path}: gate contact of column {column} lies too near the {kind} band")
-        builder.box("GatPoly", *poly)
-        half = r.cont_size / 2
-        builder.box("Cont", x - half, y - half, x + half, y + half)
-        box = builder.box("Metal1", round(x - strip / 2, 6), round(y - length / 2, 6),
-                          round(x + strip / 2, 6), round(y + length / 2, 6))
-        builder.pins.append((gate_nets[column], box))
+    def pad_size(self):
+        return snap_up(self.rules.cont_size + 2 * self.rules.cont_poly_enclosure, self.rules.grid)
 
-    # Wires between straps
-    for wire in spec.wires:
-        points = []
-        for column, where in wire.path:
-            if where in ("n", "p"):
-                kind = "nmos" if where == "n" else "pmos"
-                if (kind, column) not in straps:
-                    raise DrawError(f"{spec.path}: wire of {wire.net} names no strap at {kind} column {column}")
-                y = straps[(kind, column)]
+    def gate_y(self, gate):
+        return snap(gate.track * self.template.track, self.rules.grid)
+
+    def poly_near(self, column, row):
+        """Any poly of column within Gat.d of the row's y span."""
+        if column < 0 or column >= self.count or column % 2 == 0:
+            return False
+        reach = self.rules.poly_active_space
+        return any(low < row.top + reach and high > row.bottom - reach for net, low, high in self.segments[column])
+
+    # ------------------------------------------------------------------------
+    # Column widths and contact positions
+    # ------------------------------------------------------------------------
+    def needs(self, row, column):
+        """Diffusion of row at column: height, whether contacted, and its left and right keep-outs."""
+        r, strip = self.rules, row.strip
+        net = strip.net(column)
+        contacted = contacted_net(self.spec, net)
+        sides = []
+        heights = [strip.gate_width(column + side) for side in (-1, 1) if row.has_gate(column + side)]
+        height = max(heights) if heights else strip.width
+        if contacted:
+            height = max(height, r.cont_size + 2 * r.cont_active_enclosure)
+        for side in (-1, 1):
+            if row.is_end(column, side):
+                gap = r.poly_active_space if self.poly_near(column + side, row) else 0.0
+                sides.append(("end", gap))
             else:
-                y = snap(float(where) * t.track, r.grid)
-            points.append((centre[column], y))
-        half = strap / 2
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            box = (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-            builder.box(wire.layer, *box)
-            builder.pins.append((wire.net, box))
+                narrower = strip.gate_width(column + side) < height - 1e-9
+                sides.append(("gate", r.poly_active_space if narrower else 0.0))
+        return round(height, 6), contacted, sides
+
+    def keep_outs(self, row, column):
+        """Distances from the column's left and right edges to a contact in this row."""
+        r = self.rules
+        height, contacted, sides = self.needs(row, column)
+        result = []
+        for kind, inset in sides:
+            if kind == "end":
+                result.append(inset + r.cont_active_enclosure)
+            else:
+                result.append(max(r.cont_gate_space, inset + r.cont_active_enclosure if inset else 0.0))
+        return result
+
+    def column_widths(self):
+        r = self.rules
+        widths = []
+        for column in range(self.count):
+            present = [row for row in self.rows if row.strip.net(column) is not None]
+            if column % 2:
+                if any(row.has_gate(column) for row in present):
+                    widths.append(r.gate_length)
+                else:
+                    widths.append(r.active_space if present else 0.0)
+                continue
+            need = 0.0
+            for row in present:
+                height, contacted, sides = self.needs(row, column)
+                if contacted:
+                    left, right = self.keep_outs(row, column)
+                    need = max(need, left + r.cont_size + right)
+                elif all(kind == "gate" for kind, inset in sides):
+                    need = max(need, r.poly_space)
+                else:
+                    gap = sum(inset for kind, inset in sides if kind == "end")
+                    need = max(need, r.active_extension + gap)
+            widths.append(snap_up(need, r.grid))
+        return widths
+
+    def layout_columns(self):
+        r, t, builder = self.rules, self.template, self.builder
+        self.widths = self.column_widths()
+        length = sum(self.widths)
+        left = snap((builder.width - length) / 2, r.grid)
+        if left < t.side_margin:
+            raise DrawError(f"{self.spec.path}: {length:.3f} um of active does not fit {self.spec.sites} sites")
+        self.edges = [left]
+        for width in self.widths:
+            self.edges.append(round(self.edges[-1] + width, 6))
+        self.centre = [round((self.edges[i] + self.edges[i + 1]) / 2, 6) for i in range(self.count)]
+        for column in range(0, self.count, 2):
+            lefts, rights = [0.0], [0.0]
+            for row in self.rows:
+                if row.strip.net(column) is not None and contacted_net(self.spec, row.strip.net(column)):
+                    left_keep, right_keep = self.keep_outs(row, column)
+                    lefts.append(left_keep)
+                    rights.append(right_keep)
+            low = self.edges[column] + max(lefts) + r.cont_size / 2
+            high = self.edges[column + 1] - max(rights) - r.cont_size / 2
+            if len(lefts) > 1:
+                self.centre[column] = snap((low + high) / 2, r.grid)
+
+    # ------------------------------------------------------------------------
+    # Actives
+    # ------------------------------------------------------------------------
+    def draw_actives(self):
+        r, builder = self.rules, self.builder
+        self.active = db.Region()
+        self.diffusions = {}
+        for row in self.rows:
+            strip, region = row.strip, db.Region()
+            for column in range(strip.column, strip.last + 1):
+                if column % 2 and row.has_gate(column):
+                    width = strip.gate_width(column)
+                    left = self.reach(row, column, -1, width)
+                    right = self.reach(row, column, 1, width)
+                    bottom, top = row.gate_span(column)
+                    region.insert(builder.dbox(left, bottom, right, top))
+                elif column % 2 == 0:
+                    height, contacted, sides = self.needs(row, column)
+                    insets = [inset for kind, inset in sides]
+                    left = round(self.edges[column] + insets[0], 6)
+                    right = round(self.edges[column + 1] - insets[1], 6)
+                    bottom, top = row.span(height)
+                    region.insert(builder.dbox(left, bottom, right, top))
+                    self.diffusions[(id(row), column)] = (left, bottom, right, top)
+            region.merge()
+            builder.region("Activ", region)
+            self.active += region
+        self.active.merge()
+
+    def reach(self, row, column, side, width):
+        """Edge of a gate's own active strip across its neighbour diffusion on one side."""
+        strip = row.strip
+        diffusion = column + side
+        height, contacted, sides = self.needs(row, diffusion)
+        kind, inset = sides[0 if side > 0 else 1]
+        far = self.edges[diffusion] if side < 0 else self.edges[diffusion + 1]
+        if kind == "end":
+            return round(far - side * inset, 6)
+        beyond = column + 2 * side
+        if row.has_gate(beyond) and strip.gate_width(beyond) < width - 1e-9:
+            return round(far - side * self.rules.poly_active_space, 6)
+        return far
+
+    # ------------------------------------------------------------------------
+    # Poly and gate contacts
+    # ------------------------------------------------------------------------
+    def draw_poly(self):
+        r, t, builder = self.rules, self.template, self.builder
+        for column, pieces in self.segments.items():
+            for net, low, high in pieces:
+                builder.box("GatPoly", self.edges[column], low, self.edges[column + 1], high)
+
+        pad = self.pad_size()
+        strap = max(r.metal1_width, r.cont_size)
+        strip = max(r.metal1_width, r.cont_size)
+        length = snap_up(max(r.cont_size + 2 * r.metal1_cont_endcap, r.metal1_area / strip), 2 * r.grid)
+        for gate in self.spec.gates:
+            column = gate.column
+            y = self.gate_y(gate)
+            if gate.side == "left" and column + 1 < self.count:
+                x = self.centre[column + 1] - strap / 2 - r.metal1_space - strip / 2
+            elif gate.side == "right" and column >= 1:
+                x = self.centre[column - 1] + strap / 2 + r.metal1_space + strip / 2
+            else:
+                x = self.centre[column]
+            x = round(x, 6)
+            poly = (round(x - pad / 2, 6), round(y - pad / 2, 6), round(x + pad / 2, 6), round(y + pad / 2, 6))
+            if poly[2] < self.edges[column] or poly[0] > self.edges[column + 1]:
+                raise DrawError(f"{self.spec.path}: gate pad of column {column} misses its gate")
+            half = r.cont_size / 2
+            contact = (x - half, y - half, x + half, y + half)
+            keep = r.poly_cont_active_space - r.grid / 2
+            near = db.Region(builder.dbox(contact[0] - keep, contact[1] - keep, contact[2] + keep, contact[3] + keep))
+            if not (near & self.active).is_empty():
+                raise DrawError(f"{self.spec.path}: gate contact of column {column} lies within Cnt.e of an active")
+            builder.box("GatPoly", *poly)
+            builder.box("Cont", *contact)
+            if gate.along == "y":
+                box = (x - strip / 2, y - length / 2, x + strip / 2, y + length / 2)
+            else:
+                box = (x - length / 2, y - strip / 2, x + length / 2, y + strip / 2)
+            box = builder.box("Metal1", *[round(value, 6) for value in box])
+            builder.pins.append((gate.net, box))
+
+    # ------------------------------------------------------------------------
+    # Diffusion contacts and their straps
+    # ------------------------------------------------------------------------
+    def draw_straps(self):
+        r, builder = self.rules, self.builder
+        strap = max(r.metal1_width, r.cont_size)
+        self.straps = {}
+        contacts = []
+        for row in self.rows:
+            strip = row.strip
+            for column in range(strip.column, strip.last + 1, 2):
+                net = strip.net(column)
+                if not contacted_net(self.spec, net):
+                    continue
+                left, bottom, right, top = self.diffusions[(id(row), column)]
+                x = self.centre[column]
+                if x - r.cont_size / 2 < left + r.cont_active_enclosure - 1e-9 or \
+                        x + r.cont_size / 2 > right - r.cont_active_enclosure + 1e-9:
+                    raise DrawError(f"{self.spec.path}: {row.kind} contact of column {column} leaves its active")
+                first, last = builder.contacts(x, bottom + r.cont_active_enclosure, top - r.cont_active_enclosure)
+                low_end, high_end = first - r.metal1_cont_endcap, last + r.metal1_cont_endcap
+                if net == "VSS" and row.kind == "nmos":
+                    low_end = 0
+                if net == "VDD" and row.kind == "pmos":
+                    high_end = builder.height
+                if net in ("VDD", "VSS") and not (low_end == 0 or high_end == builder.height):
+                    raise DrawError(f"{self.spec.path}: {net} diffusion in the {row.kind} band cannot reach its rail")
+                half = strap / 2
+                box = builder.box("Metal1", x - half, low_end, x + half, high_end)
+                self.straps.setdefault((row.kind, column, net), (first + last) / 2)
+                contacts.append((column, net, first, last, box))
+                builder.pins.append((net, box))
+        for column, net, first, last, box in contacts:
+            for other, other_net, other_first, other_last, other_box in contacts:
+                if other == column and other_net != net and box[1] < other_last and box[3] > other_first:
+                    raise DrawError(f"{self.spec.path}: the {net} strap of column {column} runs over "
+                                    f"a {other_net} contact")
+
+    # ------------------------------------------------------------------------
+    # Wires and vias
+    # ------------------------------------------------------------------------
+    def point(self, net, value):
+        r, t = self.rules, self.template
+        column, where = value[0], value[1]
+        offset = value[2] if len(value) > 2 else 0.0
+        if not 0 <= column < self.count:
+            raise DrawError(f"{self.spec.path}: {net} names column {column}, outside the grid")
+        if where in ("n", "p"):
+            kind = "nmos" if where == "n" else "pmos"
+            if (kind, column, net) not in self.straps:
+                raise DrawError(f"{self.spec.path}: {net} names no {kind} strap at column {column}")
+            y = self.straps[(kind, column, net)]
+        else:
+            y = snap(float(where) * t.track, r.grid)
+        return round(self.centre[column] + offset, 6), y
+
+    def check_metal2(self, net, box):
+        r, t = self.rules, self.template
+        low = round(t.vpw_y + t.bias_rail_width / 2 + r.metal2_space, 6)
+        high = round(t.vnw_y - t.bias_rail_width / 2 - r.metal2_space, 6)
+        if box[1] < low - 1e-9 or box[3] > high + 1e-9:
+            raise DrawError(f"{self.spec.path}: Metal2 of {net} leaves the room between the bias rails "
+                            f"({low:.2f} to {high:.2f} um)")
+
+    def draw_wires(self):
+        r = self.rules
+        default = {"Metal1": max(r.metal1_width, r.cont_size), "Metal2": r.metal2_width, "GatPoly": r.gate_length}
+        for wire in self.spec.wires:
+            points = [self.point(wire.net, value) for value in wire.path]
+            half = (wire.width or default[wire.layer]) / 2
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                box = tuple(round(value, 6) for value in
+                            (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+                if wire.layer == "Metal2":
+                    self.check_metal2(wire.net, box)
+                self.builder.box(wire.layer, *box)
+                if wire.layer == "Metal1":
+                    self.builder.pins.append((wire.net, box))
+
+    def draw_vias(self):
+        r, builder = self.rules, self.builder
+        for via in self.spec.vias:
+            x, y = self.point(via.net, via.at)
+            half = r.via1_size / 2
+            builder.box("Via1", x - half, y - half, x + half, y + half)
+            side1, end1 = half + r.metal1_via1_enclosure, half + r.metal1_via1_endcap
+            side2 = max(half + r.metal2_via1_enclosure, r.metal2_width / 2)
+            end2 = half + r.metal2_via1_endcap
+            if via.along == "x":
+                side1, end1, side2, end2 = end1, side1, end2, side2
+            metal1 = tuple(round(value, 6) for value in (x - side1, y - end1, x + side1, y + end1))
+            metal2 = tuple(round(value, 6) for value in (x - side2, y - end2, x + side2, y + end2))
+            self.check_metal2(via.net, metal2)
+            builder.box("Metal1", *metal1)
+            builder.box("Metal2", *metal2)
+            builder.pins.append((via.net, metal1))
+
+
+def draw_logic(builder, spec):
+    builder.frame()
+    logic = Logic(builder, spec)
+    logic.layout_columns()
+    logic.draw_actives()
+    logic.draw_poly()
+    logic.draw_straps()
+    logic.draw_wires()
+    logic.draw_vias()
 
     # Signal labels, one per port, on its largest piece
     for port in spec.ports:

@@ -33,7 +33,7 @@ def rectangles(region):
 
 def gate_nets(spec):
     nets = set()
-    for strip in spec.strips.values():
+    for kind, strip in spec.rows:
         nets.update(strip.nets[1::2])
     return nets
 

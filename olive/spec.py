@@ -10,8 +10,12 @@ from olive import layers
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 KINDS = ("logic", "tap", "fill")
-WIRE_LAYERS = ("Metal1",)
+WIRE_LAYERS = ("Metal1", "Metal2", "GatPoly")
 SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
+ALIGNS = ("bottom", "top")
+SIDES = ("left", "right", "centre")
+ALONG = ("x", "y")
+BREAK = "|"
 
 
 class SpecError(Exception):
@@ -21,8 +25,27 @@ class SpecError(Exception):
 @dataclass
 class Strip:
     device: str
-    width: float
+    widths: list
     nets: list
+    column: int = 0
+    align: str = "bottom"
+
+    @property
+    def width(self):
+        return max(self.widths)
+
+    @property
+    def last(self):
+        return self.column + len(self.nets) - 1
+
+    def net(self, column):
+        """Net of this row at a grid column, or None outside the row."""
+        if self.column <= column <= self.last:
+            return self.nets[column - self.column]
+        return None
+
+    def gate_width(self, column):
+        return self.widths[(column - self.column) // 2]
 
 
 @dataclass
@@ -30,6 +53,8 @@ class Gate:
     column: int
     track: float
     side: str
+    net: str = None
+    along: str = "y"
 
 
 @dataclass
@@ -37,6 +62,14 @@ class Wire:
     net: str
     layer: str
     path: list
+    width: float = None
+
+
+@dataclass
+class Via:
+    net: str
+    at: tuple
+    along: str = "y"
 
 
 @dataclass
@@ -46,10 +79,19 @@ class Spec:
     sites: int
     ports: list
     nets: list = field(default_factory=list)
-    strips: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
     path: Path = None
+
+    @property
+    def strips(self):
+        """First row of each band, for readers of the one-row form."""
+        found = {}
+        for kind, strip in self.rows:
+            found.setdefault(kind, strip)
+        return found
 
 
 def _line(text, needle, start=1):
@@ -77,11 +119,16 @@ def _table_line(text, name, index=0):
 
 
 TABLE_KEYS = {
-    "nmos": ({"w", "strip"}, {"device"}),
-    "pmos": ({"w", "strip"}, {"device"}),
-    "gate": ({"net", "column", "track"}, {"side"}),
-    "wire": ({"net", "layer", "path"}, set()),
+    "nmos": ({"w", "strip"}, {"device", "column", "align"}),
+    "pmos": ({"w", "strip"}, {"device", "column", "align"}),
+    "gate": ({"net", "column", "track"}, {"side", "along"}),
+    "wire": ({"net", "layer", "path"}, {"width"}),
+    "via": ({"net", "at"}, {"along"}),
 }
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def read(path):
@@ -113,10 +160,16 @@ def read(path):
             fail_at(header, f"missing key {key} in [{name}]")
         return header
 
+    def check_choice(entry, key, choices, header, what):
+        value = entry.get(key)
+        if key in entry and value not in choices:
+            fail_at(_key_line(text, key, header), f"{what} must be {' or '.join(choices)}, not {value!r}")
+        return value
+
     for key in ("name", "kind", "sites", "ports"):
         if key not in data:
             raise SpecError(f"{path}:1: missing key {key}")
-    known = {"name", "kind", "sites", "ports", "nets", "nmos", "pmos", "gate", "wire"}
+    known = {"name", "kind", "sites", "ports", "nets", "nmos", "pmos", "gate", "wire", "via"}
     for key in data:
         if key not in known:
             fail_at(_key_line(text, key), f"unknown key {key}")
@@ -131,43 +184,93 @@ def read(path):
     nets = ports + list(data.get("nets", []))
     spec = Spec(data["name"], data["kind"], data["sites"], ports, list(data.get("nets", [])), path=path)
 
-    def net(name):
+    def net(name, start=1):
         if name not in nets:
-            fail(f'"{name}"', f"unknown net {name}")
+            fail(f'"{name}"', f"unknown net {name}", start)
         return name
 
+    def point(value, header, key):
+        """A path point: [column, where] or [column, where, offset in um]."""
+        number = _key_line(text, key, header)
+        if not isinstance(value, list) or len(value) not in (2, 3) or not isinstance(value[0], int):
+            fail_at(number, f"{key} points are [column, where] or [column, where, offset]")
+        where = value[1]
+        if not (_is_number(where) or where in ("n", "p")):
+            fail_at(number, f"{key} point {value}: where is n, p or a track number")
+        if len(value) == 3 and not _is_number(value[2]):
+            fail_at(number, f"{key} point {value}: the offset is a number in um")
+        return tuple(value)
+
+    # Device rows, one table or several per band
     for kind in ("nmos", "pmos"):
-        if kind not in data:
-            continue
-        entry = data[kind]
-        header = check_table(kind, entry)
-        device = entry.get("device", DEVICES[kind])
-        if device != DEVICES[kind]:
-            fail(device, f"unknown device {device} for the {kind} band", header)
-        strip = entry["strip"]
-        if not isinstance(strip, list) or len(strip) < 3 or len(strip) % 2 == 0:
-            fail_at(_key_line(text, "strip", header),
-                    f"{kind} strip must alternate diffusion and gate nets, odd length 3 or more")
-        if not isinstance(entry["w"], (int, float)) or entry["w"] <= 0:
-            fail_at(_key_line(text, "w", header), f"{kind} width w must be a positive number in um")
-        spec.strips[kind] = Strip(device, float(entry["w"]), [net(name) for name in strip])
+        entries = data.get(kind, [])
+        entries = [entries] if isinstance(entries, dict) else entries
+        for index, entry in enumerate(entries):
+            header = check_table(kind, entry, index)
+            device = entry.get("device", DEVICES[kind])
+            if device != DEVICES[kind]:
+                fail(device, f"unknown device {device} for the {kind} band", header)
+            strip = entry["strip"]
+            if not isinstance(strip, list) or len(strip) < 3 or len(strip) % 2 == 0:
+                fail_at(_key_line(text, "strip", header),
+                        f"{kind} strip must alternate diffusion and gate nets, odd length 3 or more")
+            for place, name in enumerate(strip):
+                if name == BREAK and place % 2 == 0:
+                    fail_at(_key_line(text, "strip", header),
+                            f"{kind} strip breaks its active at a gate place only, not at place {place}")
+            gates = len(strip) // 2
+            widths = entry["w"]
+            if isinstance(widths, list):
+                if len(widths) != gates:
+                    fail_at(_key_line(text, "w", header),
+                            f"{kind} w lists {len(widths)} widths for {gates} gate places")
+            else:
+                widths = [widths] * gates
+            if not all(_is_number(width) and width > 0 for width in widths):
+                fail_at(_key_line(text, "w", header), f"{kind} width w must be a positive number in um")
+            column = entry.get("column", 0)
+            if not isinstance(column, int) or column < 0 or column % 2:
+                fail_at(_key_line(text, "column", header), f"{kind} column must be an even whole number, not {column!r}")
+            align = check_choice(entry, "align", ALIGNS, header, f"{kind} align")
+            names = [name if name == BREAK else net(name, header) for name in strip]
+            spec.rows.append((kind, Strip(device, [float(width) for width in widths], names, column,
+                                          align or ("bottom" if kind == "nmos" else "top"))))
+
     for index, entry in enumerate(data.get("gate", [])):
-        check_table("gate", entry, index)
-        net(entry["net"])
+        header = check_table("gate", entry, index)
+        net(entry["net"], header)
         column = entry["column"]
-        if column % 2 != 1:
-            fail("column", f"gate column {column} is a diffusion column")
-        spec.gates.append(Gate(column, float(entry["track"]), entry.get("side", "left")))
+        if not isinstance(column, int) or column % 2 != 1:
+            fail_at(_key_line(text, "column", header), f"gate column {column} is a diffusion column")
+        if not _is_number(entry["track"]):
+            fail_at(_key_line(text, "track", header), "gate track must be a number")
+        side = check_choice(entry, "side", SIDES, header, "gate side")
+        along = check_choice(entry, "along", ALONG, header, "gate along")
+        spec.gates.append(Gate(column, float(entry["track"]), side or "left", entry["net"], along or "y"))
+
     for index, entry in enumerate(data.get("wire", [])):
-        check_table("wire", entry, index)
+        header = check_table("wire", entry, index)
         layer = entry["layer"]
         try:
             layers.lookup(layer)
         except layers.LayerError:
-            fail(f'"{layer}"', f"unknown layer {layer}")
+            fail(f'"{layer}"', f"unknown layer {layer}", header)
         if layer not in WIRE_LAYERS:
-            fail(f'"{layer}"', f"wires are drawn on {', '.join(WIRE_LAYERS)} only")
-        spec.wires.append(Wire(net(entry["net"]), layer, [tuple(point) for point in entry["path"]]))
-    if spec.kind == "logic" and not spec.strips:
+            fail(f'"{layer}"', f"wires are drawn on {', '.join(WIRE_LAYERS)} only", header)
+        if not isinstance(entry["path"], list) or len(entry["path"]) < 2:
+            fail_at(_key_line(text, "path", header), "a wire path needs two points or more")
+        path_points = [point(value, header, "path") for value in entry["path"]]
+        width = entry.get("width")
+        if width is not None and not (_is_number(width) and width > 0):
+            fail_at(_key_line(text, "width", header), "wire width must be a positive number in um")
+        spec.wires.append(Wire(net(entry["net"], header), layer, path_points, width))
+
+    for index, entry in enumerate(data.get("via", [])):
+        header = check_table("via", entry, index)
+        at = point(entry["at"], header, "at")
+        along = check_choice(entry, "along", ALONG, header, "via along")
+        spec.vias.append(Via(net(entry["net"], header), at, along or "y"))
+
+    if spec.kind == "logic" and not spec.rows:
         fail("kind", "a logic cell needs an nmos or pmos strip")
     return spec

@@ -233,6 +233,9 @@ class Logic:
         for side in (-1, 1):
             if row.is_end(column, side):
                 gap = r.poly_active_space if self.poly_near(column + side, row) else 0.0
+                if strip.net(column + side) == BREAK:
+                    # Across a break with no poly near, the gate column alone is narrower than Act.b
+                    gap = max(gap, snap_up((r.active_space - r.gate_length) / 2, r.grid))
                 sides.append(("end", gap))
             else:
                 narrower = strip.gate_width(column + side) < height - 1e-9
@@ -274,6 +277,12 @@ class Logic:
                     gap = sum(inset for kind, inset in sides if kind == "end")
                     need = max(need, r.active_extension + gap)
             widths.append(snap_up(need, r.grid))
+        for column, extra in self.spec.grow.items():
+            if column >= len(widths):
+                raise DrawError(f"{self.spec.path}: grow names column {column}, outside the grid")
+            if column % 2:
+                raise DrawError(f"{self.spec.path}: grow widens diffusion columns only, not gate column {column}")
+            widths[column] = snap_up(widths[column] + extra, r.grid)
         return widths
 
     def layout_columns(self):
@@ -333,7 +342,7 @@ class Logic:
         strip = row.strip
         diffusion = column + side
         height, contacted, sides = self.needs(row, diffusion)
-        kind, inset = sides[0 if side > 0 else 1]
+        kind, inset = sides[0 if side < 0 else 1]
         far = self.edges[diffusion] if side < 0 else self.edges[diffusion + 1]
         if kind == "end":
             return round(far - side * inset, 6)
@@ -376,10 +385,12 @@ class Logic:
                 raise DrawError(f"{self.spec.path}: gate contact of column {column} lies within Cnt.e of an active")
             builder.box("GatPoly", *poly)
             builder.box("Cont", *contact)
+            # A short strip is for a contact that a wire of its own net joins
+            long = length if gate.length is None else max(gate.length, r.cont_size + 2 * r.metal1_cont_endcap)
             if gate.along == "y":
-                box = (x - strip / 2, y - length / 2, x + strip / 2, y + length / 2)
+                box = (x - strip / 2, y - long / 2, x + strip / 2, y + long / 2)
             else:
-                box = (x - length / 2, y - strip / 2, x + length / 2, y + strip / 2)
+                box = (x - long / 2, y - strip / 2, x + long / 2, y + strip / 2)
             box = builder.box("Metal1", *[round(value, 6) for value in box])
             builder.pins.append((gate.net, box))
 

@@ -55,6 +55,7 @@ class Gate:
     side: str
     net: str = None
     along: str = "y"
+    length: float = None
 
 
 @dataclass
@@ -83,6 +84,7 @@ class Spec:
     gates: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     vias: list = field(default_factory=list)
+    grow: dict = field(default_factory=dict)
     path: Path = None
 
     @property
@@ -121,7 +123,7 @@ def _table_line(text, name, index=0):
 TABLE_KEYS = {
     "nmos": ({"w", "strip"}, {"device", "column", "align"}),
     "pmos": ({"w", "strip"}, {"device", "column", "align"}),
-    "gate": ({"net", "column", "track"}, {"side", "along"}),
+    "gate": ({"net", "column", "track"}, {"side", "along", "length"}),
     "wire": ({"net", "layer", "path"}, {"width"}),
     "via": ({"net", "at"}, {"along"}),
 }
@@ -169,7 +171,7 @@ def read(path):
     for key in ("name", "kind", "sites", "ports"):
         if key not in data:
             raise SpecError(f"{path}:1: missing key {key}")
-    known = {"name", "kind", "sites", "ports", "nets", "nmos", "pmos", "gate", "wire", "via"}
+    known = {"name", "kind", "sites", "ports", "nets", "nmos", "pmos", "gate", "wire", "via", "grow"}
     for key in data:
         if key not in known:
             fail_at(_key_line(text, key), f"unknown key {key}")
@@ -246,7 +248,11 @@ def read(path):
             fail_at(_key_line(text, "track", header), "gate track must be a number")
         side = check_choice(entry, "side", SIDES, header, "gate side")
         along = check_choice(entry, "along", ALONG, header, "gate along")
-        spec.gates.append(Gate(column, float(entry["track"]), side or "left", entry["net"], along or "y"))
+        length = entry.get("length")
+        if length is not None and not (_is_number(length) and length > 0):
+            fail_at(_key_line(text, "length", header), "gate length must be a positive number in um")
+        spec.gates.append(Gate(column, float(entry["track"]), side or "left", entry["net"], along or "y",
+                               None if length is None else float(length)))
 
     for index, entry in enumerate(data.get("wire", [])):
         header = check_table("wire", entry, index)
@@ -270,6 +276,14 @@ def read(path):
         at = point(entry["at"], header, "at")
         along = check_choice(entry, "along", ALONG, header, "via along")
         spec.vias.append(Via(net(entry["net"], header), at, along or "y"))
+
+    # Extra width of a column, for room that no rule of the generator asks for
+    for value in data.get("grow", []):
+        number = _key_line(text, "grow")
+        if not (isinstance(value, list) and len(value) == 2 and isinstance(value[0], int)
+                and value[0] >= 0 and _is_number(value[1]) and value[1] > 0):
+            fail_at(number, f"grow entries are [column, extra width in um], not {value!r}")
+        spec.grow[value[0]] = float(value[1])
 
     if spec.kind == "logic" and not spec.rows:
         fail("kind", "a logic cell needs an nmos or pmos strip")

@@ -47,6 +47,18 @@ BROKEN = [
     ("nmos_unknown_key.toml", 12, "fingers"),
     ("nmos_missing_width.toml", 9, "w"),
     ("malformed.toml", 10, ""),
+    ("nmos_bad_align.toml", 12, "align must be bottom or top"),
+    ("pmos_odd_column.toml", 16, "column must be an even whole number"),
+    ("nmos_width_count.toml", 10, "2 widths for 1 gate places"),
+    ("break_at_diffusion.toml", 11, "at a gate place only"),
+    ("gate_bad_side.toml", 21, "side must be left or right or centre"),
+    ("gate_bad_along.toml", 22, "along must be x or y"),
+    ("gate_bad_length.toml", 22, "length must be a positive number"),
+    ("wire_bad_point.toml", 26, "where is n, p or a track number"),
+    ("wire_one_point.toml", 26, "two points or more"),
+    ("wire_bad_width.toml", 27, "width must be a positive number"),
+    ("via_missing_at.toml", 28, "missing key at in [via]"),
+    ("grow_bad_entry.toml", 8, "grow entries are [column, extra width in um]"),
 ]
 
 

@@ -1,0 +1,26 @@
+# ============================================================================
+# tests/cases/specs/gate_bad_side.toml  Inverter whose gate contact sits on top of its gate
+# ============================================================================
+name  = "olive_inv_x1"
+kind  = "logic"
+sites = 3
+ports = ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+
+[nmos]
+w     = 0.74
+strip = ["VSS", "A", "Y"]
+
+[pmos]
+w     = 1.12
+strip = ["VDD", "A", "Y"]
+
+[[gate]]
+net    = "A"
+column = 1
+track  = 6
+side   = "top"
+
+[[wire]]
+net   = "Y"
+layer = "Metal1"
+path  = [[2, "n"], [2, "p"]]

@@ -33,3 +33,18 @@ The flow uses the tools that the machine provides: KLayout 0.30 with its Python 
 | `doc/`    | template datasheet and design-review table                       |
 | `tests/`  | pytest, with `tests/cases/` for inputs written here              |
 | `build/`  | everything generated and not committed                          |
+
+## 5. Cell specs
+
+A logic cell is described on a grid of columns shared by every device row, even columns holding diffusions and odd columns holding gates. Poly of one net in rows next to each other in a column is drawn as one line, and a column whose gate nets differ between rows is cut between them. Diffusions of ports, wired nets and nets used twice get contacts, and a lone series node does not. The keys of `cells/CELL.toml` are listed below.
+
+| key            | form                       | meaning                                                                                   |
+|----------------|----------------------------|-------------------------------------------------------------------------------------------|
+| `nmos`, `pmos` | table, or array of tables  | one device row: `strip` alternates diffusion and gate nets (`\|` at a gate place breaks the active), `w` is one width or one per gate, `column` is the first column, `align` is `bottom` or `top` of the band |
+| `gate`         | array of tables            | gate contact: `net`, `column`, `track` (Metal1 tracks from VSS), `side` (`left`, `right`, `centre`), `along` (`x` or `y`) and `length` of its Metal1 strip |
+| `wire`         | array of tables            | `net`, `layer` (Metal1, Metal2 or GatPoly), `path` of `[column, where]` or `[column, where, offset]` points, optional `width` |
+| `via`          | array of tables            | Via1 with its Metal1 and Metal2 landings: `net`, `at`, `along`                            |
+| `grow`         | list                       | `[column, width]` pairs that widen a diffusion column beyond what the rules ask           |
+
+A point's `where` is `n` or `p` (the contact strap of that net in the NMOS or PMOS band) or a track number. Metal2 must stay between the VPW and VNW rails, and the LEF writer lists it as OBS.
+

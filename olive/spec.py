@@ -220,16 +220,20 @@ def read(path):
                 if name == BREAK and place % 2 == 0:
                     fail_at(_key_line(text, "strip", header),
                             f"{kind} strip breaks its active at a gate place only, not at place {place}")
-            gates = len(strip) // 2
+            gated = [strip[2 * place + 1] != BREAK for place in range(len(strip) // 2)]
             widths = entry["w"]
             if isinstance(widths, list):
-                if len(widths) != gates:
+                if len(widths) != sum(gated):
                     fail_at(_key_line(text, "w", header),
-                            f"{kind} w lists {len(widths)} widths for {gates} gate places")
+                            f"{kind} w lists {len(widths)} widths for a strip of {sum(gated)} "
+                            f"gate{'' if sum(gated) == 1 else 's'}")
             else:
-                widths = [widths] * gates
-            if not all(_is_number(width) and width > 0 for width in widths):
+                widths = [widths] * sum(gated)
+            if not widths or not all(_is_number(width) and width > 0 for width in widths):
                 fail_at(_key_line(text, "w", header), f"{kind} width w must be a positive number in um")
+            # One width per gate place; a break place takes the widest, which nothing reads
+            given = iter(widths)
+            widths = [next(given) if real else max(widths) for real in gated]
             column = entry.get("column", 0)
             if not isinstance(column, int) or column < 0 or column % 2:
                 fail_at(_key_line(text, "column", header), f"{kind} column must be an even whole number, not {column!r}")

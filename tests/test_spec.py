@@ -6,7 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
-from olive import draw, rules, spec, template
+from olive import draw, kitdrc, layers, rules, spec, template
 
 CELLS = rules.ROOT / "cells"
 CASES = rules.ROOT / "tests" / "cases" / "specs"
@@ -49,7 +49,7 @@ BROKEN = [
     ("malformed.toml", 10, ""),
     ("nmos_bad_align.toml", 12, "align must be bottom or top"),
     ("pmos_odd_column.toml", 16, "column must be an even whole number"),
-    ("nmos_width_count.toml", 10, "2 widths for 1 gate places"),
+    ("nmos_width_count.toml", 10, "2 widths for a strip of 1 gate"),
     ("break_at_diffusion.toml", 11, "at a gate place only"),
     ("gate_bad_side.toml", 21, "side must be left or right or centre"),
     ("gate_bad_along.toml", 22, "along must be x or y"),
@@ -89,3 +89,43 @@ def test_strips_wider_than_sites(table, row, tmp_path):
     with pytest.raises(draw.DrawError, match="does not fit 1 sites"):
         draw.build(CASES / "too_narrow.toml", out, table, row)
     assert list(out.iterdir()) == []
+
+
+# ----------------------------------------------------------------------------
+# Rows, breaks, narrow gates and cut poly
+# ----------------------------------------------------------------------------
+ROWS = CASES / "rows_breaks_cuts.toml"
+
+# A lone cell lacks its taps and neighbours, so these rows fire on every cell
+LONE_CELL = {"LU.a", "LU.b", "nmosi.b"}
+
+
+@pytest.fixture(scope="module")
+def rows_gds(tmp_path_factory, table, row):
+    return draw.build(ROWS, tmp_path_factory.mktemp("rows"), table, row)
+
+
+def region(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cells()[0]
+    return db.Region(top.begin_shapes_rec(layout.layer(*layers.lookup(name)))).merged()
+
+
+def test_rows_breaks_cuts_pass_kit_drc(rows_gds, tmp_path):
+    markers = [marker for marker in kitdrc.run(rows_gds, tmp_path / "drc") if marker.rule not in LONE_CELL]
+    assert markers == []
+
+
+def test_rows_breaks_cuts_geometry(rows_gds, table, row):
+    active, poly = region(rows_gds, "Activ"), region(rows_gds, "GatPoly")
+    heights = sorted(round(gate.bbox().to_dtype(0.001).height(), 3) for gate in (active & poly).each())
+
+    # Four gates, the narrow one in the NMOS band of column 5
+    assert heights == [0.15, 0.39, 0.52, 0.52]
+
+    # The break leaves two islands per band, and column 1 is cut between the bands
+    assert active.count() == 4
+    logic = draw.Logic(draw.Builder("probe", 6 * row.site, table, row), spec.read(ROWS))
+    assert [piece[0] for piece in logic.segments[1]] == ["A", "B"]
+    assert [piece[0] for piece in logic.segments[5]] == ["C"]

@@ -168,3 +168,61 @@ NOR and leg 1 alone gave 1.11 there, which points to the input stage that the tw
 rather than to the legs. The VDD row is marked out of reach in the
 sign-off configuration with the four attempts above and stays in ``signoff/pending`` with its
 measured values.
+
+5. Layout floorplan
+-------------------
+
+The layout is not drawn yet. This section records what limits its width, so that the next
+floorplan starts from the arrangement below.
+
+One device row per band needs about 5.2 um of active, against 4.59 um inside 10 sites, so each
+band holds two stacked rows. The NMOS band (1.00 um) takes two rows of up to 0.39 um with
+0.21 um between them, and the PMOS band (1.50 um) two rows of up to 0.52 um. Stacked rows share
+a gate column only when their gate nets agree. A poly cut between them needs two endcaps and
+Gat.b (0.54 um), which leaves room only for NMOS pairs of at most 0.46 um together and PMOS
+pairs of at most 0.96 um.
+
+The straps set which diffusion nets can be stacked in one column. In the NMOS band the upper
+row's VSS strap crosses the lower row on its way to the rail, so the lower row must hold VSS or
+an uncontacted node under it. A lower-row signal under a different upper-row contact has to
+leave by a Via1 on its own contact and Metal2, which may run from y = 1.20 um up. The PMOS band
+is the mirror case with VDD, and an upper-row signal over a lower-row contact leaves by Metal2
+at y = 3.74 um or lower. The 0.70 um gap between the bands holds one level of gate contacts
+and Metal1, and a gate contact there needs a neighbouring diffusion column whose strap does
+not cross the gap.
+
+Ten sites leave room for 8 gate columns, and 9 gate columns need 4.89 um when every diffusion
+is contacted. A search over the row arrangements that obey the stacking and strap rules above
+gave the counts below for 8 gate columns.
+
+==============================================================  ===========
+Arrangements at 8 gate columns                                  Count
+==============================================================  ===========
+NMOS rows                                                       5,616
+PMOS rows                                                       2,317,848
+Pairs of at most three Metal2 escapes per band that leave a     0
+free neighbour for every gate contact in the gap
+==============================================================  ===========
+
+With the gate ties of MN3 (VDD) and MP7 (VSS) left out, the search still found no pair, so no
+10-site floorplan was found. The arrangement below serves the first four columns well. Its gate
+columns carry TE_B, A, en and TE_B, and pg and ng run straight through the gap on either side
+of the A column.
+
+=========  ===================  ===================  ===================  ===================
+Row        Gate column 1        Gate column 2        Gate column 3        Gate column 4
+=========  ===================  ===================  ===================  ===================
+PMOS top   none                 MP1 (pg, VDD)        MP2 (VDD, pg)        none
+PMOS low   MP6 (VDD, p1)        MP5 (p1, ng)         none                 MP0 (en, VDD)
+NMOS top   none                 MN1 (pg, n1)         MN2 (n1, VSS)        MN0 (VSS, en)
+NMOS low   MN5 (ng, VSS)        MN4 (VSS, ng)        none                 none
+=========  ===================  ===================  ===================  ===================
+
+Diffusions are listed left, right. TE_B in columns 1 and 4 can be joined by a GatPoly wire above
+the PMOS band. The A contact cannot sit in the gap, because pg and ng cross it on both sides, so
+it goes between the PMOS rows, and the link from the drain of MP2 to the pg column moves to
+Metal2. The remaining twelve devices take five (11 sites) or six (12 sites) more columns. Each
+such arrangement examined left at least one of the pg2, ng2 and pgb contacts without a free
+neighbour, and MN3 and MP7 each need a rail strap beside their gate contact. Two generator
+features would open more of them: a gate contact offset in um, and GatPoly wires counted as
+poly beside an active end (Gat.d).

@@ -193,16 +193,16 @@ not cross the gap.
 
 Ten sites leave room for 8 gate columns, and 9 gate columns need 4.89 um when every diffusion
 is contacted. A search over the row arrangements that obey the stacking and strap rules above
-gave the counts below for 8 gate columns.
+gave the counts below for 8 gate columns. Pairs were taken with at most three Metal2 escapes
+per band, and a gate contact in the gap needed a free neighbour.
 
-==============================================================  ===========
-Arrangements at 8 gate columns                                  Count
-==============================================================  ===========
-NMOS rows                                                       5,616
-PMOS rows                                                       2,317,848
-Pairs of at most three Metal2 escapes per band that leave a     0
-free neighbour for every gate contact in the gap
-==============================================================  ===========
+=========================================================  ===========
+Arrangements at 8 gate columns                             Count
+=========================================================  ===========
+NMOS rows                                                  5,616
+PMOS rows                                                  2,317,848
+Pairs with room for every gate contact in the gap          0
+=========================================================  ===========
 
 With the gate ties of MN3 (VDD) and MP7 (VSS) left out, the search still found no pair, so no
 10-site floorplan was found. The arrangement below serves the first four columns well. Its gate

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from olive import rules
+from olive import kit, rules
 
 # SG13G2 Process Specification, sections 2.1 and 2.2: VGS of an LV device at
 # most 1.65 V at 125 C, applied here between any two terminals. Junction
@@ -29,7 +29,6 @@ MARGIN_MV = 30
 STEP_MV  = 30
 SLEW_NS  = 0.174
 LOAD_PF  = 0.039
-SEED     = 1
 SUPPLIES = ("VDD", "VSS", "VNW", "VPW")
 LIMITS   = rules.ROOT / "signoff" / "olive.limits.toml"
 
@@ -188,38 +187,20 @@ def states(cell):
 # Kit and netlists
 # ----------------------------------------------------------------------------
 def kit_models(pdk_root=None):
+    """The kit's ngspice models and OSDI folders."""
     try:
-        kit = rules.kit_root(pdk_root)
-    except rules.RuleError as error:
+        root = kit.ngspice_models(pdk_root)
+    except kit.KitError as error:
         raise BiasError(str(error)) from None
-    models = kit / "libs.tech" / "ngspice" / "models"
-    osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    for path in (models / "cornerMOSlv.lib", osdi / "psp103.osdi"):
-        if not path.is_file():
-            raise BiasError(f"the kit's {path} is missing")
-    return models, osdi
+    return root / "models", root / "osdi"
 
 
 def model_lines(corner, models):
-    process = corner.process
-    return [
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerHBT.lib hbt_typ",
-        f".lib {models}/cornerDIO.lib dio_{process}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".option seed={SEED}",
-        f".temp {corner.temp}",
-    ]
+    return kit.model_lines(models.parent, corner.process, corner.temp)
 
 
 def spiceinit(osdi):
-    names = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in names]
-    return "\n".join(lines) + "\n"
+    return kit.spiceinit(osdi.parent)
 
 
 def ports(netlist, cell):

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from olive import logic
+from olive import kit, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "olive.limits.toml"
@@ -42,9 +42,6 @@ SETTLED_SHARE = 0.02
 HOLD_SHARE = 0.1
 CAPACITANCE_SLEW = SLEWS[0]
 
-MODEL_LIBS = (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
-              ("cornerCAP.lib", "cap"), ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio"))
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 class CharacteriseError(Exception):
@@ -65,13 +62,6 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
     hbt: str = "typ"
-
-    def section(self, kind):
-        if kind == "mos":
-            return f"mos_{self.process}"
-        if kind == "dio":
-            return f"dio_{self.process}"
-        return f"{kind}_{getattr(self, kind)}"
 
     @property
     def bias(self):
@@ -106,27 +96,19 @@ def library_cells(path=CONFIG):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / "models" / "cornerMOSlv.lib").is_file():
-        raise CharacteriseError(f"no ngspice models of ihp-sg13g2 in {models}")
-    return models
+    try:
+        return kit.ngspice_models()
+    except kit.KitError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def model_lines(corner, models):
-    lines = [f".lib {models / 'models' / name} {corner.section(kind)}" for name, kind in MODEL_LIBS]
-    lines.append(f".include {models / 'models' / 'sg13g2_bondpad.lib'}")
-    lines += [".option seed=1", f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} vpw={corner.vpw:g} vnw={corner.vnw:g}"]
-    return lines
+    lines = kit.model_lines(models, corner.process, corner.temp, corner.res, corner.cap, corner.hbt)
+    return lines + [f".param vdd={corner.vdd:g} vpw={corner.vpw:g} vnw={corner.vnw:g}"]
 
 
 def spiceinit(models):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {models / 'osdi' / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
+    return kit.spiceinit(models)
 
 
 # ----------------------------------------------------------------------------

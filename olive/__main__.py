@@ -10,14 +10,11 @@ from pathlib import Path
 
 from olive import bias, characterise, draw, kitdrc, lef, liberty, logic, probe, rules, spec, template
 
-CELLS = Path("cells")
 VERILOG_CORNER = "run_typ_1p20V_25C"
 
 
 def cell_specs(names):
-    if names:
-        return [CELLS / f"{name}.toml" for name in names]
-    return sorted(CELLS.glob("*.toml"))
+    return [spec.CELLS / f"{name}.toml" for name in names or spec.drawn()]
 
 
 def cores():
@@ -59,7 +56,7 @@ def run_characterise(args):
         folder.mkdir(parents=True, exist_ok=True)
         for name, result in results[args.verilog_corner].items():
             path = folder / f"{name}.v"
-            path.write_text(liberty.verilog(result, args.verilog_corner, title(CELLS / f"{name}.cdl")))
+            path.write_text(liberty.verilog(result, args.verilog_corner, title(spec.CELLS / f"{name}.cdl")))
             print(path)
     print(f"characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
           f"in {time.time() - start:.0f} s")
@@ -104,7 +101,7 @@ def main(argv=None):
     command.add_argument("--verilog", default="build/verilog")
     command.add_argument("--verilog-corner", default=VERILOG_CORNER)
     command = commands.add_parser("bias")
-    command.add_argument("cells", nargs="*", default=["olive_inv_x1", "olive_nand2_x1"])
+    command.add_argument("cells", nargs="*", default=[name for name in spec.drawn() if name in bias.CELLS])
     command.add_argument("--table", default="doc/bias_table.rst")
     command.add_argument("--out", default="build/bias")
     args = parser.parse_args(argv)

@@ -78,61 +78,81 @@ def u_shape(canvas, name, notch, arm=1.0, height=3.0):
     canvas.rect(name, arm + notch, 0, 2 * arm + notch, height)
 
 
+DRAWINGS = {}
+
+
+def drawing(function):
+    DRAWINGS[function.__name__] = function
+    return function
+
+
 # ----------------------------------------------------------------------------
 # One drawing per row: value is the row's value, or one grid step past it
 # ----------------------------------------------------------------------------
+@drawing
 def grid(c, v, step):
     c.rect("Activ", 0, 0, 1.0 + (0.001 if step else 0), 1.0)
 
 
+@drawing
 def active_width(c, v, step):
     c.rect("Activ", 0, 0, v + step, 2.0)
 
 
+@drawing
 def active_space(c, v, step):
     c.rect("Activ", 0, 0, 1.0, 1.0)
     c.rect("Activ", 1.0 + v + step, 0, 2.0 + v + step, 1.0)
 
 
+@drawing
 def active_extension(c, v, step):
     extension = v + step
     c.rect("Activ", 0, 0, extension + 0.13 + 1.0, 1.0)
     c.rect("GatPoly", extension, -0.18, extension + 0.13, 1.18)
 
 
+@drawing
 def active_area(c, v, step):
     c.rect("Activ", 0, 0, 0.2, v / 0.2 + step)
 
 
+@drawing
 def gate_length(c, v, step):
     c.rect("GatPoly", 0, 0, v + step, 1.0)
 
 
+@drawing
 def poly_space(c, v, step):
     c.rect("GatPoly", 0, 0, 0.13, 1.0)
     c.rect("GatPoly", 0.13 + v + step, 0, 0.26 + v + step, 1.0)
 
 
+@drawing
 def poly_endcap(c, v, step):
     c.rect("Activ", 0, 0, 0.8, 0.5)
     c.rect("GatPoly", 0.335, -(v + step), 0.465, 0.5 + v)
 
 
+@drawing
 def poly_active_space(c, v, step):
     c.rect("Activ", 0, 0, 1.0, 1.0)
     c.rect("GatPoly", 1.0 + v + step, 0, 1.13 + v + step, 1.0)
 
 
+@drawing
 def poly_area(c, v, step):
     c.rect("GatPoly", 0, 0, 0.2, v / 0.2 + step)
 
 
+@drawing
 def cont_size(c, v, step):
     size = v + step
     c.rect("Activ", 0, 0, 0.5, 0.5)
     covered_contact(c, 0.15, 0.15, size)
 
 
+@drawing
 def cont_space(c, v, step):
     c.rect("Activ", 0, 0, 1.0, 0.5)
     c.rect("Cont", 0.1, 0.17, 0.26, 0.33)
@@ -140,24 +160,28 @@ def cont_space(c, v, step):
     c.rect("Metal1", 0.05, 0.12, 0.47 + v + step, 0.38)
 
 
+@drawing
 def cont_active_enclosure(c, v, step):
     enclosure = v + step
     c.rect("Activ", 0, 0, enclosure + 0.36, 0.5)
     covered_contact(c, enclosure, 0.17)
 
 
+@drawing
 def cont_poly_enclosure(c, v, step):
     enclosure = v + step
     c.rect("GatPoly", 0, 0, enclosure + 0.23, 0.6)
     covered_contact(c, enclosure, 0.22)
 
 
+@drawing
 def poly_cont_active_space(c, v, step):
     c.rect("GatPoly", 0, 0, 0.3, 0.5)
     covered_contact(c, 0.07, 0.17)
     c.rect("Activ", 0.23 + v + step, 0, 1.23 + v + step, 0.5)
 
 
+@drawing
 def cont_gate_space(c, v, step):
     space = v + step
     c.rect("Activ", 0, 0, 1.0, 0.6)
@@ -165,6 +189,7 @@ def cont_gate_space(c, v, step):
     covered_contact(c, 0.5 - space - 0.16, 0.22)
 
 
+@drawing
 def psd_cont_overlap(c, v, step):
     c.rect("NWell", 0, 0, 3.0, 2.0)
     c.rect("Activ", 1.0, 0.5, 2.0, 1.0)
@@ -172,31 +197,37 @@ def psd_cont_overlap(c, v, step):
     c.rect("pSD", 1.42 - (v + step), 0.2, 2.5, 1.3)
 
 
+@drawing
 def psd_ncont_space(c, v, step):
     c.rect("Activ", 0, 0, 1.0, 0.5)
     covered_contact(c, 0.1, 0.17)
     c.rect("pSD", 0.26 + v + step, -0.3, 1.5, 0.8)
 
 
+@drawing
 def metal1_width(c, v, step):
     c.rect("Metal1", 0, 0, v + step, 2.0)
 
 
+@drawing
 def metal1_space(c, v, step):
     c.rect("Metal1", 0, 0, 0.2, 2.0)
     c.rect("Metal1", 0.2 + v + step, 0, 0.4 + v + step, 2.0)
 
 
+@drawing
 def metal1_cont_endcap(c, v, step):
     c.rect("Activ", 0, 0, 0.5, 1.0)
     c.rect("Cont", 0.17, 0.42, 0.33, 0.58)
     c.rect("Metal1", 0.17, 0.42 - (v + step), 0.33, 0.8)
 
 
+@drawing
 def metal1_area(c, v, step):
     c.rect("Metal1", 0, 0, 0.2, v / 0.2 + step)
 
 
+@drawing
 def via1_size(c, v, step):
     size = v + step
     c.rect("Metal1", 0, 0, 0.5, 0.5)
@@ -204,6 +235,7 @@ def via1_size(c, v, step):
     via_stack(c, 0.15, 0.15, size)
 
 
+@drawing
 def via1_space(c, v, step):
     c.rect("Metal1", 0, 0, 1.0, 0.5)
     c.rect("Metal2", 0, 0, 1.0, 0.5)
@@ -211,6 +243,7 @@ def via1_space(c, v, step):
     via_stack(c, 0.29 + v + step, 0.155)
 
 
+@drawing
 def metal1_via1_enclosure(c, v, step):
     enclosure = v + step
     c.rect("Metal2", -0.3, -0.3, 0.8, 0.8)
@@ -218,21 +251,25 @@ def metal1_via1_enclosure(c, v, step):
     c.rect("Metal1", 0.2 - enclosure, 0.15, 0.39 + enclosure, 0.44)
 
 
+@drawing
 def metal1_via1_endcap(c, v, step):
     c.rect("Metal2", -0.3, -0.3, 0.8, 0.8)
     via_stack(c, 0.2, 0.2)
     c.rect("Metal1", 0.19, 0.2 - (v + step), 0.40, 0.44)
 
 
+@drawing
 def metal2_width(c, v, step):
     c.rect("Metal2", 0, 0, v + step, 2.0)
 
 
+@drawing
 def metal2_space(c, v, step):
     c.rect("Metal2", 0, 0, 0.2, 2.0)
     c.rect("Metal2", 0.2 + v + step, 0, 0.4 + v + step, 2.0)
 
 
+@drawing
 def metal2_via1_enclosure(c, v, step):
     enclosure = v + step
     c.rect("Metal1", -0.3, -0.3, 0.8, 0.8)
@@ -240,24 +277,29 @@ def metal2_via1_enclosure(c, v, step):
     c.rect("Metal2", 0.2 - enclosure, 0.15, 0.39 + enclosure, 0.44)
 
 
+@drawing
 def metal2_via1_endcap(c, v, step):
     c.rect("Metal1", -0.3, -0.3, 0.8, 0.8)
     via_stack(c, 0.2, 0.2)
     c.rect("Metal2", 0.195, 0.2 - (v + step), 0.395, 0.44)
 
 
+@drawing
 def metal2_area(c, v, step):
     c.rect("Metal2", 0, 0, 0.2, v / 0.2 + step)
 
 
+@drawing
 def nwell_width(c, v, step):
     c.rect("NWell", 0, 0, v + step, 3.0)
 
 
+@drawing
 def nwell_space(c, v, step):
     u_shape(c, "NWell", v + step)
 
 
+@drawing
 def nwell_pactive_enclosure(c, v, step):
     enclosure = v + step
     c.rect("NWell", 0, 0, 2.0, 2.0)
@@ -265,17 +307,20 @@ def nwell_pactive_enclosure(c, v, step):
     c.rect("pSD", enclosure - 0.18, 0.57, enclosure + 0.68, 1.43)
 
 
+@drawing
 def nwell_nactive_space(c, v, step):
     c.rect("NWell", 0, 0, 1.0, 1.0)
     c.rect("Activ", 1.0 + v + step, 0, 1.5 + v + step, 1.0)
 
 
+@drawing
 def nwell_ntie_enclosure(c, v, step):
     enclosure = v + step
     c.rect("NWell", 0, 0, 2.0, 2.0)
     c.rect("Activ", enclosure, 0.75, enclosure + 0.5, 1.25)
 
 
+@drawing
 def nwell_ptie_space(c, v, step):
     space = v + step
     c.rect("NWell", 0, 0, 1.0, 1.0)
@@ -283,20 +328,24 @@ def nwell_ptie_space(c, v, step):
     c.rect("pSD", 1.0 + space - 0.03, -0.03, 1.53 + space, 1.03)
 
 
+@drawing
 def nbulay_width(c, v, step):
     c.rect("nBuLay", 0, 0, v + step, 4.0)
 
 
+@drawing
 def nbulay_space(c, v, step):
     u_shape(c, "nBuLay", v + step, arm=1.5, height=5.0)
 
 
+@drawing
 def iso_nbulay_enclosure(c, v, step):
     enclosure = v + step
     c.rect("nBuLay", 0, 0, 4.0, 4.0)
     c.rect("Activ", enclosure, 1.5, enclosure + 0.5, 2.5)
 
 
+@drawing
 def iso_nwell_space(c, v, step):
     # The deck measures nmosi.c to NWell rings only, so the well closes around the Activ
     space = v + step
@@ -305,42 +354,50 @@ def iso_nwell_space(c, v, step):
     c.rect("Activ", space, 1.5, space + 0.5, 2.5)
 
 
+@drawing
 def iso_ring_width(c, v, step):
     c.rect("nBuLay", 0, 0, 4.0, 4.0)
     c.rect("NWell", 1.5, 0, 1.5 + v + step, 4.0)
 
 
+@drawing
 def psd_width(c, v, step):
     c.rect("pSD", 0, 0, v + step, 2.0)
 
 
+@drawing
 def psd_space(c, v, step):
     c.rect("pSD", 0, 0, 1.0, 2.0)
     c.rect("pSD", 1.0 + v + step, 0, 2.0 + v + step, 2.0)
 
 
+@drawing
 def psd_pactive_enclosure(c, v, step):
     c.rect("NWell", 0, 0, 3.0, 2.0)
     c.rect("Activ", 1.0, 0.5, 1.5, 1.5)
     c.rect("pSD", 1.0 - (v + step), 0.2, 2.5, 1.8)
 
 
+@drawing
 def psd_ptie_enclosure(c, v, step):
     c.rect("Activ", 0, 0, 0.5, 0.5)
     c.rect("pSD", -(v + step), -0.3, 0.8, 0.8)
 
 
+@drawing
 def psd_nactive_space(c, v, step):
     c.rect("Activ", 0, 0, 0.5, 1.0)
     c.rect("pSD", 0.5 + v + step, 0, 1.5 + v + step, 1.0)
 
 
+@drawing
 def psd_ntie_space(c, v, step):
     c.rect("NWell", -0.5, -0.5, 3.0, 1.5)
     c.rect("Activ", 0, 0, 0.5, 1.0)
     c.rect("pSD", 0.5 + v + step, 0, 1.5 + v + step, 1.0)
 
 
+@drawing
 def psd_pgate_enclosure(c, v, step):
     c.rect("NWell", -1.0, -1.0, 2.0, 2.5)
     c.rect("Activ", 0, 0, 1.0, 1.0)
@@ -348,21 +405,25 @@ def psd_pgate_enclosure(c, v, step):
     c.rect("pSD", -0.5, -0.5, 1.5, 1.0 + v + step)
 
 
+@drawing
 def psd_ngate_space(c, v, step):
     c.rect("Activ", 0, 0, 1.0, 1.0)
     c.rect("GatPoly", 0.435, -0.18, 0.565, 1.18)
     c.rect("pSD", -0.5, 1.0 + v + step, 1.5, 2.0 + v + step)
 
 
+@drawing
 def psd_area(c, v, step):
     c.rect("pSD", 0, 0, 0.5, v / 0.5 + step)
 
 
+@drawing
 def psd_hole_area(c, v, step):
     hole = to_region(0.75, 0.75, 1.25, 0.75 + v / 0.5 + step)
     c.region("pSD", to_region(0, 0, 2.0, 2.0) - hole)
 
 
+@drawing
 def tie_reach(c, v, step):
     # One isolated segment: NWell ring over nBuLay, one p+ tie at its left end
     reach = v + step
@@ -371,18 +432,6 @@ def tie_reach(c, v, step):
     c.rect("Activ", 0.5, 1.5, 0.8, 2.0)
     c.rect("pSD", 0.47, 1.47, 0.83, 2.03)
     c.rect("Activ", 0.8 + reach, 1.5, 1.3 + reach, 2.0)
-
-
-DRAWINGS = {function.__name__: function for function in (
-    grid, active_width, active_space, active_extension, active_area, gate_length, poly_space, poly_endcap,
-    poly_active_space, poly_area, cont_size, cont_space, cont_active_enclosure, cont_poly_enclosure,
-    poly_cont_active_space, cont_gate_space, psd_cont_overlap, psd_ncont_space, metal1_width, metal1_space,
-    metal1_cont_endcap, metal1_area, via1_size, via1_space, metal1_via1_enclosure, metal1_via1_endcap,
-    metal2_width, metal2_space, metal2_via1_enclosure, metal2_via1_endcap, metal2_area, nwell_width,
-    nwell_space, nwell_pactive_enclosure, nwell_nactive_space, nwell_ntie_enclosure, nwell_ptie_space,
-    nbulay_width, nbulay_space, iso_nbulay_enclosure, iso_nwell_space, iso_ring_width, psd_width, psd_space,
-    psd_pactive_enclosure, psd_ptie_enclosure, psd_nactive_space, psd_ntie_space, psd_pgate_enclosure,
-    psd_ngate_space, psd_area, psd_hole_area, tie_reach)}
 
 
 def marker_rule(row):

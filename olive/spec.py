@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from olive import layers
+from olive import layers, rules
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 KINDS = ("logic", "tap", "fill")
@@ -16,6 +16,7 @@ ALIGNS = ("bottom", "top")
 SIDES = ("left", "right", "centre")
 ALONG = ("x", "y")
 BREAK = "|"
+CELLS = rules.ROOT / "cells"
 
 
 class SpecError(Exception):
@@ -292,3 +293,8 @@ def read(path):
     if spec.kind == "logic" and not spec.rows:
         fail("kind", "a logic cell needs an nmos or pmos strip")
     return spec
+
+
+def drawn(folder=CELLS):
+    """Names of the library's drawn cells, one spec each."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml"))

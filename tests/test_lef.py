@@ -6,18 +6,17 @@ import re
 import klayout.db as db
 import pytest
 
-from olive import draw, layers, lef, rules, template
+from olive import draw, layers, lef, rules, spec, template
 
-CELLS = rules.ROOT / "cells"
+CELLS = spec.CELLS
 COMMITTED = rules.ROOT / "lef"
-NAMES = ["olive_inv_x1", "olive_nand2_x1", "olive_tap", "olive_fill_x1"]
 INV = CELLS / "olive_inv_x1.toml"
 
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory, table, row):
     folder = tmp_path_factory.mktemp("gds")
-    for name in NAMES:
+    for name in spec.drawn():
         draw.build(CELLS / f"{name}.toml", folder, table, row)
     return folder
 
@@ -25,7 +24,7 @@ def gds(tmp_path_factory, table, row):
 @pytest.fixture(scope="module")
 def abstracts(tmp_path_factory, gds, row):
     folder = tmp_path_factory.mktemp("lef")
-    for name in NAMES:
+    for name in spec.drawn():
         lef.write_cell(CELLS / f"{name}.toml", gds, folder, row)
     lef.write_site(folder, row)
     return folder
@@ -50,7 +49,7 @@ def edited(gds, out, change):
 # ----------------------------------------------------------------------------
 # Committed abstracts
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", NAMES + ["olive_site"])
+@pytest.mark.parametrize("name", spec.drawn() + ["olive_site"])
 def test_committed_lef_is_generated(name, abstracts):
     assert (abstracts / f"{name}.lef").read_bytes() == (COMMITTED / f"{name}.lef").read_bytes()
 

@@ -8,14 +8,14 @@ import pytest
 
 from olive import draw, kitdrc, layers, rules, spec, template
 
-CELLS = rules.ROOT / "cells"
+CELLS = spec.CELLS
 CASES = rules.ROOT / "tests" / "cases" / "specs"
 
 
 # ----------------------------------------------------------------------------
 # Committed specs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["olive_inv_x1", "olive_nand2_x1", "olive_tap", "olive_fill_x1"])
+@pytest.mark.parametrize("name", spec.drawn())
 def test_committed_spec_builds(name, table, row, tmp_path):
     cell = spec.read(CELLS / f"{name}.toml")
     assert cell.name == name

@@ -7,9 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from olive import draw, kitdrc, layers, rows, rules, template
-
-CELLS = ["olive_tap", "olive_inv_x1", "olive_fill_x1"]
+from olive import draw, kitdrc, layers, rows, rules, spec, template
 
 
 @pytest.fixture(scope="module")
@@ -20,8 +18,8 @@ def choices():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, table, row):
     folder = tmp_path_factory.mktemp("gds")
-    for name in CELLS:
-        draw.build(f"cells/{name}.toml", folder, table, row)
+    for name in spec.drawn():
+        draw.build(spec.CELLS / f"{name}.toml", folder, table, row)
     return folder
 
 
@@ -96,7 +94,7 @@ def region(cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layers.lookup(name))))
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", spec.drawn())
 def test_drawn_bands(built, row, name):
     layout = db.Layout()
     layout.read(str(built / f"{name}.gds"))

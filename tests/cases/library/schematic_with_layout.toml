@@ -1,0 +1,9 @@
+# ============================================================================
+# tests/cases/library/schematic_with_layout.toml  EBUFN X2 declared with a layout and no spec
+# ============================================================================
+[library]
+cells = ["olive_inv_x1", "olive_nand2_x1", "olive_tap", "olive_fill_x1"]
+
+[[cell]]
+name   = "olive_ebufn_x2"
+layout = "build/gds/{cell}.gds"

@@ -11,8 +11,6 @@ import klayout.db as db
 
 from olive import layers, rules as rule_table, spec as spec_reader, template as row_template
 
-DBU = 0.001
-
 
 class DrawError(Exception):
     pass
@@ -22,16 +20,12 @@ def snap(value, grid):
     return round(round(value / grid) * grid, 6)
 
 
-def snap_up(value, grid):
-    return row_template.snap_up(value, grid)
-
-
 class Builder:
     def __init__(self, name, width, rules, template):
         self.rules, self.template = rules, template
         self.width, self.height = width, template.height
         self.layout = db.Layout()
-        self.layout.dbu = DBU
+        self.layout.dbu = layers.DBU
         self.cell = self.layout.create_cell(name)
         self.pins = []
 
@@ -78,7 +72,7 @@ class Builder:
         self.label("Metal2", "VNW", self.box("Metal2", 0, t.vnw_y - bias, width, t.vnw_y + bias))
 
     def dbox(self, left, bottom, right, top):
-        return db.DBox(left, bottom, right, top).to_itype(DBU)
+        return db.DBox(left, bottom, right, top).to_itype(layers.DBU)
 
     # ------------------------------------------------------------------------
     # Contacts and vias
@@ -205,7 +199,7 @@ class Logic:
         raise DrawError(f"{self.spec.path}: column {column} has no gate of net {net}")
 
     def pad_size(self):
-        return snap_up(self.rules.cont_size + 2 * self.rules.cont_poly_enclosure, self.rules.grid)
+        return row_template.snap_up(self.rules.cont_size + 2 * self.rules.cont_poly_enclosure, self.rules.grid)
 
     def gate_y(self, gate):
         return snap(gate.track * self.template.track, self.rules.grid)
@@ -235,7 +229,7 @@ class Logic:
                 gap = r.poly_active_space if self.poly_near(column + side, row) else 0.0
                 if strip.net(column + side) == BREAK:
                     # Across a break with no poly near, the gate column alone is narrower than Act.b
-                    gap = max(gap, snap_up((r.active_space - r.gate_length) / 2, r.grid))
+                    gap = max(gap, row_template.snap_up((r.active_space - r.gate_length) / 2, r.grid))
                 sides.append(("end", gap))
             else:
                 narrower = strip.gate_width(column + side) < height - 1e-9
@@ -276,13 +270,13 @@ class Logic:
                 else:
                     gap = sum(inset for kind, inset in sides if kind == "end")
                     need = max(need, r.active_extension + gap)
-            widths.append(snap_up(need, r.grid))
+            widths.append(row_template.snap_up(need, r.grid))
         for column, extra in self.spec.grow.items():
             if column >= len(widths):
                 raise DrawError(f"{self.spec.path}: grow names column {column}, outside the grid")
             if column % 2:
                 raise DrawError(f"{self.spec.path}: grow widens diffusion columns only, not gate column {column}")
-            widths[column] = snap_up(widths[column] + extra, r.grid)
+            widths[column] = row_template.snap_up(widths[column] + extra, r.grid)
         return widths
 
     def layout_columns(self):
@@ -363,7 +357,7 @@ class Logic:
         pad = self.pad_size()
         strap = max(r.metal1_width, r.cont_size)
         strip = max(r.metal1_width, r.cont_size)
-        length = snap_up(max(r.cont_size + 2 * r.metal1_cont_endcap, r.metal1_area / strip), 2 * r.grid)
+        length = row_template.snap_up(max(r.cont_size + 2 * r.metal1_cont_endcap, r.metal1_area / strip), 2 * r.grid)
         for gate in self.spec.gates:
             column = gate.column
             y = self.gate_y(gate)
@@ -516,7 +510,7 @@ def draw_logic(builder, spec):
         biggest = max(merged.each(), key=lambda polygon: polygon.area())
         builder.region("Metal1.pin", merged)
         inner = db.Region(biggest).decompose_trapezoids_to_region()
-        piece = max(inner.each(), key=lambda polygon: polygon.area()).bbox().to_dtype(DBU)
+        piece = max(inner.each(), key=lambda polygon: polygon.area()).bbox().to_dtype(layers.DBU)
         text = db.DText(port, db.DTrans(piece.center().x, piece.center().y))
         text.size = 0.2
         builder.cell.shapes(builder.index("Metal1.text")).insert(text)
@@ -529,8 +523,8 @@ def draw_tap(builder, spec):
     r, t = builder.rules, builder.template
     if abs(builder.width - t.tap_width) > 1e-9:
         raise DrawError(f"{spec.path}: a tap is {t.tap_sites} sites wide")
-    tie = snap_up(r.cont_size + 2 * r.cont_active_enclosure, r.grid)
-    tie_height = snap_up(max(tie, r.active_area / tie), r.grid)
+    tie = row_template.snap_up(r.cont_size + 2 * r.cont_active_enclosure, r.grid)
+    tie_height = row_template.snap_up(max(tie, r.active_area / tie), r.grid)
 
     # n+ tie in the PMOS well under the VNW rail, inside a pSD hole
     n_centre = snap((t.bar_left + t.bar_right) / 2, r.grid)
@@ -561,13 +555,13 @@ def draw_tap(builder, spec):
         if last - first > r.cont_size + 1e-9:
             raise DrawError(f"{spec.path}: a tie holds more than its one contact")
         via = builder.via1(centre, rail_y)
-        strap = snap_up(max(r.metal1_width, r.via1_size + 2 * r.metal1_via1_enclosure, r.cont_size), r.grid)
+        strap = row_template.snap_up(max(r.metal1_width, r.via1_size + 2 * r.metal1_via1_enclosure, r.cont_size), r.grid)
         bottom = min(first - r.metal1_cont_endcap, via[1] - r.metal1_via1_endcap)
         top = max(last + r.metal1_cont_endcap, via[3] + r.metal1_via1_endcap)
         height = max(top - bottom, r.metal1_area / strap)
         if top - bottom < height:
             top = bottom + height
-        builder.box("Metal1", centre - strap / 2, snap(bottom, r.grid), centre + strap / 2, snap_up(top, r.grid))
+        builder.box("Metal1", centre - strap / 2, snap(bottom, r.grid), centre + strap / 2, row_template.snap_up(top, r.grid))
 
 
 def draw_fill(builder, spec):

@@ -5,6 +5,8 @@ import xml.etree.ElementTree as ElementTree
 
 from olive import rules
 
+DBU = 0.001
+
 
 class LayerError(Exception):
     pass

@@ -18,7 +18,7 @@ class LefError(Exception):
 
 
 def number(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") if "." in f"{value:.3f}" else f"{value}"
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def rectangles(region):
@@ -27,7 +27,7 @@ def rectangles(region):
     for polygon in pieces.each():
         if not polygon.is_box():
             raise LefError("a non-Manhattan metal shape cannot be written as LEF rectangles")
-        boxes.append(polygon.bbox().to_dtype(0.001))
+        boxes.append(polygon.bbox().to_dtype(layers.DBU))
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 

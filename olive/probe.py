@@ -8,8 +8,6 @@ from pathlib import Path
 import klayout.db as db
 
 from olive import layers, rules as rule_table
-
-DBU = 0.001
 PITCH = 50.0
 COLUMNS = 12
 MARGIN = 1.0
@@ -45,9 +43,9 @@ class Canvas:
         self.boxes.append(box)
 
     def region(self, name, region):
-        moved = region.moved(round(self.x / DBU), round(self.y / DBU))
+        moved = region.moved(round(self.x / layers.DBU), round(self.y / layers.DBU))
         self.cell.shapes(self.layout.layer(*layers.lookup(name))).insert(moved)
-        self.boxes.append(moved.bbox().to_dtype(DBU))
+        self.boxes.append(moved.bbox().to_dtype(layers.DBU))
 
     def extent(self):
         box = db.DBox()
@@ -57,7 +55,7 @@ class Canvas:
 
 
 def to_region(left, bottom, right, top):
-    return db.Region(db.DBox(left, bottom, right, top).to_itype(DBU))
+    return db.Region(db.DBox(left, bottom, right, top).to_itype(layers.DBU))
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +89,7 @@ def drawing(function):
 # ----------------------------------------------------------------------------
 @drawing
 def grid(c, v, step):
-    c.rect("Activ", 0, 0, 1.0 + (0.001 if step else 0), 1.0)
+    c.rect("Activ", 0, 0, 1.0 + (layers.DBU if step else 0), 1.0)
 
 
 @drawing
@@ -447,7 +445,7 @@ def build(rules, out_path, top="rule_probes"):
     if missing:
         raise ProbeError(f"no probe drawing for rows {', '.join(missing)}")
     layout = db.Layout()
-    layout.dbu = DBU
+    layout.dbu = layers.DBU
     cell = layout.create_cell(top)
     probes = []
     slot = 0

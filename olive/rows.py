@@ -5,16 +5,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from olive import template as row_template
-
-DBU = 0.001
+from olive import layers, template as row_template
 
 
 def place_rows(cells_dir, rows, top_name, out_path, template=None):
     """rows: list of lists of (cell, 'R0' or 'MY'); row k is N when k is even, FS when odd."""
     template = template or row_template.load()
     layout = db.Layout()
-    layout.dbu = DBU
+    layout.dbu = layers.DBU
     top = layout.create_cell(top_name)
     loaded = {}
     for number, row in enumerate(rows):
@@ -29,7 +27,6 @@ def place_rows(cells_dir, rows, top_name, out_path, template=None):
                 cell.copy_tree(source.cell(name))
                 loaded[name] = cell
             cell = loaded[name]
-            width = cell.dbbox().width() if False else None
             sites = round(_width(cell) / template.site)
             width = sites * template.site
             mirror_y = orientation == "MY"
@@ -46,7 +43,7 @@ def place_rows(cells_dir, rows, top_name, out_path, template=None):
 
 def _width(cell):
     layout = cell.layout()
-    boundary = layout.find_layer(189, 4)
+    boundary = layout.find_layer(*layers.lookup("prBoundary.boundary"))
     if boundary is None:
         raise ValueError(f"{cell.name} has no prBoundary")
     return cell.dbbox_per_layer(boundary).width()

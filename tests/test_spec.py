@@ -119,7 +119,7 @@ def test_rows_breaks_cuts_pass_kit_drc(rows_gds, tmp_path):
 
 def test_rows_breaks_cuts_geometry(rows_gds, table, row):
     active, poly = region(rows_gds, "Activ"), region(rows_gds, "GatPoly")
-    heights = sorted(round(gate.bbox().to_dtype(0.001).height(), 3) for gate in (active & poly).each())
+    heights = sorted(round(gate.bbox().to_dtype(layers.DBU).height(), 3) for gate in (active & poly).each())
 
     # Four gates, the narrow one in the NMOS band of column 5
     assert heights == [0.15, 0.39, 0.52, 0.52]

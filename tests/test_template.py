@@ -101,18 +101,18 @@ def test_drawn_bands(built, row, name):
     cell = layout.cell(name)
     boundary = cell.dbbox_per_layer(layout.layer(*layers.lookup("prBoundary.boundary")))
     nbulay = region(cell, "nBuLay")
-    assert (db.Region(boundary.to_itype(0.001)) - nbulay).is_empty()
+    assert (db.Region(boundary.to_itype(layers.DBU)) - nbulay).is_empty()
 
     active = region(cell, "Activ")
     for polygon in active.each():
-        box = polygon.bbox().to_dtype(0.001)
+        box = polygon.bbox().to_dtype(layers.DBU)
         assert box.left >= row.side_margin - 1e-9 and box.right <= boundary.right - row.side_margin + 1e-9
         inside_nmos = row.nmos_bottom - 1e-9 <= box.bottom and box.top <= row.nmos_top + 1e-9
         inside_pmos = row.pmos_bottom - 1e-9 <= box.bottom and box.top <= row.pmos_top + 1e-9
         under_rail = name == "olive_tap" and box.bottom >= row.nwell_bottom
         assert inside_nmos or inside_pmos or under_rail, f"{name}: Activ {box} lies outside the bands"
 
-    strip = region(cell, "NWell") & db.Region(db.DBox(0, 0, boundary.right, row.strip_top).to_itype(0.001))
+    strip = region(cell, "NWell") & db.Region(db.DBox(0, 0, boundary.right, row.strip_top).to_itype(layers.DBU))
     assert strip.area() == round(boundary.right * row.strip_top / 1e-6)
 
 
@@ -120,11 +120,11 @@ def test_tap_bar_and_tie(built, row):
     layout = db.Layout()
     layout.read(str(built / "olive_tap.gds"))
     cell = layout.cell("olive_tap")
-    bar = db.DBox(row.bar_left, 0, row.bar_right, row.height).to_itype(0.001)
+    bar = db.DBox(row.bar_left, 0, row.bar_right, row.height).to_itype(layers.DBU)
     assert (db.Region(bar) - region(cell, "NWell")).is_empty()
-    ties = [polygon.bbox().to_dtype(0.001) for polygon in region(cell, "Activ").each()]
+    ties = [polygon.bbox().to_dtype(layers.DBU) for polygon in region(cell, "Activ").each()]
     assert any(abs(box.left - row.tie_left) < 1e-9 and abs(box.right - row.tie_right) < 1e-9 for box in ties)
-    contacts = region(cell, "Cont") & db.Region(db.DBox(row.tie_left, 0, row.tie_right, row.nwell_bottom).to_itype(0.001))
+    contacts = region(cell, "Cont") & db.Region(db.DBox(row.tie_left, 0, row.tie_right, row.nwell_bottom).to_itype(layers.DBU))
     assert contacts.count() == 1
 
 

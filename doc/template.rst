@@ -96,9 +96,10 @@ Farthest NMOS          18.46 um from its tie             20.16 + 0.31 - 0.39 - 1
 The tap is asymmetric. In R0 its bar closes the segment on its left and its tie serves the
 segment on its right. A row therefore starts with a tap in R0, carries a tap in R0 at most every
 42 sites, and ends with a mirrored tap (FN in an N row) whose bar closes the last segment. The
-p-well of a segment (y = 0.62 to 2.63 um over 20.16 um) is 40.5 um2, within the one p-well
-contact per 50 um2 that the plan cites from the kit's layout rules (section 6.5, note 4); that
-note was not read here.
+p-well of a segment (y = 0.62 to 2.63 um over 20.16 um) is 40.5 um2. SG13G2 Layout Rules,
+section 6.5 (note 4), recommends at least one p-well contact per 50 um2 and an average p-well
+sheet resistance of 3 kohm for voltage-drop estimates. The one tie of each segment meets that
+recommendation.
 
 5. Area
 -------
@@ -118,7 +119,17 @@ Cell                   Size (um)           Area (um2)    Kit cell, ratio
                                                          7.2576 um2, 1.33
 =====================  ==================  ============  ==================
 
-The specification's area budget for X1 and X2 cells is 1.40 times the kit's cell.
+The area of an Olive cell must not exceed 1.40 times that of the kit's cell of the same function
+and drive. The limits that sign-off holds each cell to are listed below.
+
+=====================  ==================  ==================
+Cell                   Kit cell            Limit (um2)
+=====================  ==================  ==================
+``olive_inv_x1``       ``sg13g2_inv_1``    7.620
+``olive_nand2_x1``     ``sg13g2_nand2_1``  10.160
+``olive_ebufn_x2``     ``sg13g2_ebufn_2``  25.401
+``olive_fill_x1``      ``sg13g2_fill_1``   2.540
+=====================  ==================  ==================
 
 6. Checks
 ---------

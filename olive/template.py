@@ -72,7 +72,7 @@ def derive(rules, choices, site, track):
     if round(choices["bias_rail_width"], 6) < max(rules.metal2_width, via_rail):
         raise rule_table.RuleError("bias_rail_width cannot hold Via1 with its Metal2 endcaps")
 
-    # Vertical bands, N orientation, y up from the VSS edge
+    # Vertical bands in N
     strip_top = up(max(rules.nwell_width, rules.iso_ring_width))
     nmos_bottom = up(max(rules.iso_nbulay_enclosure, strip_top + rules.iso_nwell_space))
     nmos_top = up(nmos_bottom + choices["nmos_band"])
@@ -83,7 +83,7 @@ def derive(rules, choices, site, track):
     if round(pmos_top + rules.nwell_pactive_enclosure, 6) > height:
         raise rule_table.RuleError("PMOS band leaves too little NWell below the VDD edge")
 
-    # Tap: bar inset by half NW.b, tie one nmosi.c beyond the bar
+    # Tap bar and tie
     side_margin = up(rules.active_space / 2)
     bar_left = up(rules.nwell_space / 2)
     bar_right = up(bar_left + max(rules.nwell_width, rules.iso_ring_width))
@@ -93,7 +93,7 @@ def derive(rules, choices, site, track):
     tie_right = up(tie_left + rules.cont_size + 2 * rules.cont_active_enclosure)
     tap_sites = math.ceil(round((tie_right + rules.iso_nwell_space - bar_left) / site, 6))
 
-    # Tap pitch: whole sites reaching LU.b; the farthest iso-p-well Activ is reported
+    # Tap pitch and farthest NMOS
     tap_pitch_sites = math.ceil(round(rules.tie_reach / site, 6))
     tap_pitch = round(tap_pitch_sites * site, 6)
     farthest_nmos = round(tap_pitch + bar_left - rules.iso_nwell_space - tie_right, 6)

@@ -6,15 +6,15 @@
 Rule table probe
 ================
 
-Each row of the rule table is drawn twice in one GDS: once at its value and once moved one
+Each entry of the rule table is drawn twice in one GDS: once at its value and once moved one
 5 nm grid step past it (smaller for a minimum, larger for a maximum). The kit's ``run_drc.py``
-runs once over the GDS in deep mode with its main and extra rules and density off. A row binds
+runs once over the GDS in deep mode with its main and extra rules and density off. An entry binds
 when its rule marks the moved copy and not the copy at the value.
 
 Run: ``make rules-doc`` on 2026-12-22, build and run_drc.py 14 s
 
-Note that the area rows (``_area``) are moved by shortening one side by 5 nm, and the grid
-row by moving one edge 1 nm off the 5 nm grid, which the deck reports as ``activ_drw_Offgrid``.
+Note that the area entries (``_area``) are moved by shortening one side by 5 nm, and the grid
+entry by moving one edge 1 nm off the 5 nm grid, which the deck reports as ``activ_drw_Offgrid``.
 The ``tie_reach`` probe is one isolated segment (an NWell ring over nBuLay) with one p+ tie at
 its left end, so no tie across a bar can be credited.
 
@@ -23,7 +23,7 @@ The results of that run are listed below.
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Entry
      - Rule
      - Value (um)
      - Sense

@@ -63,6 +63,34 @@ def run_characterise(args):
     return 0
 
 
+def run_layout(args, rules, template):
+    if args.command == "gds":
+        for path in cell_specs(args.cells):
+            print(draw.build(path, args.out, rules, template))
+    elif args.command == "lef":
+        for path in cell_specs(args.cells):
+            print(lef.write_cell(path, "build/gds", args.out, template))
+        print(lef.write_site(args.out, template))
+    elif args.command == "probe":
+        start = time.time()
+        probes, found = probe.run(rules, "build/probe")
+        seconds = time.time() - start
+        day = datetime.date.today().isoformat()
+        probe.write_doc(rules, found, args.doc, f"``make rules-doc`` on {day}, build and run_drc.py {seconds:.0f} s")
+        misses = [name for name, (binds, at, past) in found.items() if not binds]
+        for name, (binds, at, past) in found.items():
+            print(f"{name:26} {'binds' if binds else 'MISS'}  at value {at}  one step past {past}")
+        if misses:
+            print(f"olive: entries not shown binding: {', '.join(misses)}", file=sys.stderr)
+            return 1
+    elif args.command == "bias":
+        run_bias(args)
+    elif args.command == "template":
+        for key, value in template.as_dict().items():
+            print(f"{key:18} {value}")
+    return 0
+
+
 def run_bias(args):
     unknown = [name for name in args.cells if name not in bias.CELLS]
     if unknown:
@@ -114,37 +142,12 @@ def main(argv=None):
             return 1
 
     try:
-        table = rules.load()
-        row = template.load(table)
-        if args.command == "gds":
-            for path in cell_specs(args.cells):
-                print(draw.build(path, args.out, table, row))
-        elif args.command == "lef":
-            for path in cell_specs(args.cells):
-                print(lef.write_cell(path, "build/gds", args.out, row))
-            print(lef.write_site(args.out, row))
-        elif args.command == "probe":
-            start = time.time()
-            probes, found = probe.run(table, "build/probe")
-            seconds = time.time() - start
-            day = datetime.date.today().isoformat()
-            probe.write_doc(table, found, args.doc, f"``make rules-doc`` on {day}, build and run_drc.py {seconds:.0f} s")
-            misses = [row for row, (binds, at, past) in found.items() if not binds]
-            for row, (binds, at, past) in found.items():
-                print(f"{row:26} {'binds' if binds else 'MISS'}  at value {at}  one step past {past}")
-            if misses:
-                print(f"olive: rows not shown binding: {', '.join(misses)}", file=sys.stderr)
-                return 1
-        elif args.command == "bias":
-            run_bias(args)
-        elif args.command == "template":
-            for key, value in row.table().items():
-                print(f"{key:18} {value}")
+        checked = rules.load()
+        return run_layout(args, checked, template.load(checked))
     except (rules.RuleError, spec.SpecError, draw.DrawError, lef.LefError, probe.ProbeError,
             kitdrc.DrcError, bias.BiasError) as error:
         print(f"olive: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

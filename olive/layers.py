@@ -5,8 +5,6 @@ import xml.etree.ElementTree as ElementTree
 
 from olive import rules
 
-DBU = 0.001
-
 
 class LayerError(Exception):
     pass
@@ -38,8 +36,8 @@ def lookup(name, pdk_root=None):
     """(layer, datatype) of a kit layer; a bare name means its drawing purpose."""
     if pdk_root not in _CACHE:
         _CACHE[pdk_root] = read(pdk_root)
-    table = _CACHE[pdk_root]
+    found = _CACHE[pdk_root]
     full = name if "." in name else f"{name}.drawing"
-    if full not in table:
+    if full not in found:
         raise LayerError(f"{name} is no layer of the kit")
-    return table[full]
+    return found[full]

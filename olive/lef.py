@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from olive import layers, spec as spec_reader, template as row_template
+from olive import layers, spec, units
 
 METALS = ("Metal1", "Metal2")
 USE = {"VDD": "POWER", "VSS": "GROUND", "VNW": "POWER", "VPW": "GROUND"}
@@ -27,13 +27,13 @@ def rectangles(region):
     for polygon in pieces.each():
         if not polygon.is_box():
             raise LefError("a non-Manhattan metal shape cannot be written as LEF rectangles")
-        boxes.append(polygon.bbox().to_dtype(layers.DBU))
+        boxes.append(polygon.bbox().to_dtype(units.DBU))
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
 def gate_nets(spec):
     nets = set()
-    for kind, strip in spec.rows:
+    for kind, strip in spec.lanes:
         nets.update(strip.nets[1::2])
     return nets
 
@@ -107,19 +107,17 @@ HEADER = ["# Written by olive.lef from the drawn GDS ({command}); do not edit.",
           "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
 
-def write_cell(spec_path, gds_dir, out_dir, template=None):
-    template = template or row_template.load()
-    spec = spec_reader.read(spec_path)
+def write_cell(spec_path, gds_dir, out_dir, template):
+    cell = spec.read(spec_path)
     lines = [line.format(command="make lef") for line in HEADER] + [""]
-    lines += macro(spec, Path(gds_dir) / f"{spec.name}.gds", template) + ["", "END LIBRARY", ""]
-    out = Path(out_dir) / f"{spec.name}.lef"
+    lines += macro(cell, Path(gds_dir) / f"{cell.name}.gds", template) + ["", "END LIBRARY", ""]
+    out = Path(out_dir) / f"{cell.name}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
 
 
-def write_site(out_dir, template=None):
-    template = template or row_template.load()
+def write_site(out_dir, template):
     lines = [line.format(command="make lef") for line in HEADER] + [
         "", f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY X Y ;",
         f"  SIZE {number(template.site)} BY {number(template.height)} ;", f"END {SITE}", "", "END LIBRARY", ""]

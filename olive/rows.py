@@ -5,14 +5,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from olive import layers, template as row_template
+from olive import layers, units
 
 
-def place_rows(cells_dir, rows, top_name, out_path, template=None):
+def place_rows(cells_dir, rows, top_name, out_path, template):
     """rows: list of lists of (cell, 'R0' or 'MY'); row k is N when k is even, FS when odd."""
-    template = template or row_template.load()
     layout = db.Layout()
-    layout.dbu = layers.DBU
+    layout.dbu = units.DBU
     top = layout.create_cell(top_name)
     loaded = {}
     for number, row in enumerate(rows):

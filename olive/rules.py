@@ -72,18 +72,18 @@ def kit_value(rule, found, literal):
 # Rule table
 # ----------------------------------------------------------------------------
 class Rules(dict):
-    """Rule row name -> value in um (um2 for rows ending in _area)."""
+    """Entry name -> value in um (um2 for entries ending in _area)."""
 
-    def __init__(self, rows, path=None):
-        super().__init__((row["name"], row["value"]) for row in rows)
-        self.rows = rows
+    def __init__(self, entries, path=None):
+        super().__init__((entry["name"], entry["value"]) for entry in entries)
+        self.entries = entries
         self.path = path
 
     def __getattr__(self, name):
         try:
             return self[name]
         except KeyError:
-            raise AttributeError(f"no rule row named {name}") from None
+            raise AttributeError(f"no rule table entry named {name}") from None
 
 
 def read_table(path=TABLE):
@@ -95,7 +95,7 @@ def read_table(path=TABLE):
         header = next(reader, None)
         if header != COLUMNS:
             raise RuleError(f"{path}:1: header must be {','.join(COLUMNS)}, found {header}")
-        rows, names = [], set()
+        entries, names = [], set()
         for number, fields in enumerate(reader, start=2):
             if not fields or all(not field.strip() for field in fields):
                 continue
@@ -103,9 +103,9 @@ def read_table(path=TABLE):
                 raise RuleError(f"{path}:{number}: {len(fields)} columns, expected {len(COLUMNS)}")
             name, value, rule, sense = (field.strip() for field in fields)
             if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
-                raise RuleError(f"{path}:{number}: bad row name {name!r}")
+                raise RuleError(f"{path}:{number}: bad entry name {name!r}")
             if name in names:
-                raise RuleError(f"{path}:{number}: duplicate row name {name}")
+                raise RuleError(f"{path}:{number}: duplicate entry name {name}")
             try:
                 number_value = float(value)
             except ValueError:
@@ -119,27 +119,27 @@ def read_table(path=TABLE):
             if not rule:
                 raise RuleError(f"{path}:{number}: {name} names no kit rule")
             names.add(name)
-            rows.append({"name": name, "value": number_value, "rule": rule, "sense": sense, "line": number})
-    if not rows:
-        raise RuleError(f"{path}: rule table has no rows")
-    return Rules(rows, path)
+            entries.append({"name": name, "value": number_value, "rule": rule, "sense": sense, "line": number})
+    if not entries:
+        raise RuleError(f"{path}: rule table has no entries")
+    return Rules(entries, path)
 
 
-def _where(rules, row):
-    return f"{rules.path}:{row['line']}" if rules.path else f"row {row['name']}"
+def _where(rules, entry):
+    return f"{rules.path}:{entry['line']}" if rules.path else f"entry {entry['name']}"
 
 
 def check_table(rules, pdk_root=None):
-    """Every row against the kit; returns the list of mismatches (empty when all agree)."""
+    """Every entry against the kit; returns the list of mismatches (empty when all agree)."""
     found, literal = kit_rules(pdk_root)
     problems = []
-    for row in rules.rows:
+    for entry in rules.entries:
         try:
-            kit = kit_value(row["rule"], found, literal)
+            kit = kit_value(entry["rule"], found, literal)
         except RuleError as error:
-            raise RuleError(f"{_where(rules, row)}: {row['name']}: {error}") from None
-        if abs(kit - row["value"]) > 1e-9:
-            problems.append(f"{row['name']} ({row['rule']}): table {row['value']:g}, kit {kit:g}")
+            raise RuleError(f"{_where(rules, entry)}: {entry['name']}: {error}") from None
+        if abs(kit - entry["value"]) > 1e-9:
+            problems.append(f"{entry['name']} ({entry['rule']}): table {entry['value']:g}, kit {kit:g}")
     return problems
 
 
@@ -148,7 +148,7 @@ def load(path=TABLE, pdk_root=None):
     rules = read_table(path)
     problems = check_table(rules, pdk_root)
     if problems:
-        by_name = {row["name"]: row for row in rules.rows}
+        by_name = {entry["name"]: entry for entry in rules.entries}
         first = by_name[problems[0].split(" ", 1)[0]]
         raise RuleError(f"{_where(rules, first)}: rule table disagrees with the kit: " + "; ".join(problems))
     return rules

@@ -40,7 +40,7 @@ class Strip:
         return self.column + len(self.nets) - 1
 
     def net(self, column):
-        """Net of this row at a grid column, or None outside the row."""
+        """Net of this strip at a grid column, or None outside the strip."""
         if self.column <= column <= self.last:
             return self.nets[column - self.column]
         return None
@@ -81,7 +81,7 @@ class Spec:
     sites: int
     ports: list
     nets: list = field(default_factory=list)
-    rows: list = field(default_factory=list)
+    lanes: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     vias: list = field(default_factory=list)
@@ -90,9 +90,9 @@ class Spec:
 
     @property
     def strips(self):
-        """First row of each band, for readers of the one-row form."""
+        """First lane of each band, for readers of the one-lane form."""
         found = {}
-        for kind, strip in self.rows:
+        for kind, strip in self.lanes:
             found.setdefault(kind, strip)
         return found
 
@@ -204,7 +204,7 @@ def read(path):
             fail_at(number, f"{key} point {value}: the offset is a number in um")
         return tuple(value)
 
-    # Device rows, one table or several per band
+    # Device lanes, one table or several per band
     for kind in ("nmos", "pmos"):
         entries = data.get(kind, [])
         entries = [entries] if isinstance(entries, dict) else entries
@@ -240,7 +240,7 @@ def read(path):
                 fail_at(_key_line(text, "column", header), f"{kind} column must be an even whole number, not {column!r}")
             align = check_choice(entry, "align", ALIGNS, header, f"{kind} align")
             names = [name if name == BREAK else net(name, header) for name in strip]
-            spec.rows.append((kind, Strip(device, [float(width) for width in widths], names, column,
+            spec.lanes.append((kind, Strip(device, [float(width) for width in widths], names, column,
                                           align or ("bottom" if kind == "nmos" else "top"))))
 
     for index, entry in enumerate(data.get("gate", [])):
@@ -290,7 +290,7 @@ def read(path):
             fail_at(number, f"grow entries are [column, extra width in um], not {value!r}")
         spec.grow[value[0]] = float(value[1])
 
-    if spec.kind == "logic" and not spec.rows:
+    if spec.kind == "logic" and not spec.lanes:
         fail("kind", "a logic cell needs an nmos or pmos strip")
     return spec
 

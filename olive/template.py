@@ -6,23 +6,23 @@ import re
 import tomllib
 from dataclasses import dataclass, fields
 
-from olive import rules as rule_table
+from olive import rules, units
 
-TEMPLATE = rule_table.ROOT / "rules" / "template.toml"
+TEMPLATE = rules.ROOT / "rules" / "template.toml"
 
 
-def snap_up(value, grid):
-    return round(math.ceil(round(value / grid, 6)) * grid, 6)
+class TemplateError(rules.RuleError):
+    pass
 
 
 def tech_pitch(layer, pdk_root=None):
     """PITCH of a routing layer in the kit's technology LEF."""
-    lef = rule_table.kit_root(pdk_root) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    lef = rules.kit_root(pdk_root) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     if not lef.is_file():
-        raise rule_table.RuleError(f"the kit's technology LEF {lef} is missing")
+        raise TemplateError(f"the kit's technology LEF {lef} is missing")
     match = re.search(rf"^LAYER {layer}\b.*?^\s*PITCH\s+([0-9.]+)", lef.read_text(), re.M | re.S)
     if not match:
-        raise rule_table.RuleError(f"{lef}: no PITCH for {layer}")
+        raise TemplateError(f"{lef}: no PITCH for {layer}")
     return float(match.group(1))
 
 
@@ -55,7 +55,7 @@ class Template:
     tap_pitch: float
     farthest_nmos: float
 
-    def table(self):
+    def as_dict(self):
         return {field.name: getattr(self, field.name) for field in fields(self)}
 
 
@@ -63,14 +63,14 @@ def derive(rules, choices, site, track):
     grid = rules.grid
 
     def up(value):
-        return snap_up(value, grid)
+        return units.snap_up(value, grid)
 
     height = up(choices["tracks"] * track)
     if choices["rail_width"] < rules.metal1_width:
-        raise rule_table.RuleError("rail_width is below M1.a")
+        raise TemplateError("rail_width is below M1.a")
     via_rail = round(rules.via1_size + 2 * rules.metal2_via1_endcap, 6)
     if round(choices["bias_rail_width"], 6) < max(rules.metal2_width, via_rail):
-        raise rule_table.RuleError("bias_rail_width cannot hold Via1 with its Metal2 endcaps")
+        raise TemplateError("bias_rail_width cannot hold Via1 with its Metal2 endcaps")
 
     # Vertical bands in N
     strip_top = up(max(rules.nwell_width, rules.iso_ring_width))
@@ -81,14 +81,14 @@ def derive(rules, choices, site, track):
     pmos_bottom = up(max(nwell_bottom + rules.nwell_pactive_enclosure, psd_bottom + rules.psd_pactive_enclosure))
     pmos_top = up(pmos_bottom + choices["pmos_band"])
     if round(pmos_top + rules.nwell_pactive_enclosure, 6) > height:
-        raise rule_table.RuleError("PMOS band leaves too little NWell below the VDD edge")
+        raise TemplateError("PMOS band leaves too little NWell below the VDD edge")
 
     # Tap bar and tie
     side_margin = up(rules.active_space / 2)
     bar_left = up(rules.nwell_space / 2)
     bar_right = up(bar_left + max(rules.nwell_width, rules.iso_ring_width))
     if side_margin + bar_left < rules.iso_nwell_space:
-        raise rule_table.RuleError("side margin and bar inset leave less than nmosi.c to a neighbour's NMOS")
+        raise TemplateError("side margin and bar inset leave less than nmosi.c to a neighbour's NMOS")
     tie_left = up(bar_right + rules.iso_nwell_space)
     tie_right = up(tie_left + rules.cont_size + 2 * rules.cont_active_enclosure)
     tap_sites = math.ceil(round((tie_right + rules.iso_nwell_space - bar_left) / site, 6))
@@ -109,7 +109,6 @@ def derive(rules, choices, site, track):
         tap_pitch_sites=tap_pitch_sites, tap_pitch=tap_pitch, farthest_nmos=farthest_nmos)
 
 
-def load(rules=None, path=TEMPLATE, pdk_root=None):
-    rules = rules or rule_table.load(pdk_root=pdk_root)
+def load(rules, path=TEMPLATE, pdk_root=None):
     choices = tomllib.loads(path.read_text())
     return derive(rules, choices, tech_pitch("Metal2", pdk_root), tech_pitch("Metal1", pdk_root))

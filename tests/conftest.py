@@ -6,11 +6,11 @@ import pytest
 from olive import rules, template
 
 
-@pytest.fixture(scope="session")
-def table():
+@pytest.fixture(scope="session", name="rules")
+def load_rules():
     return rules.load()
 
 
-@pytest.fixture(scope="session")
-def row(table):
-    return template.load(table)
+@pytest.fixture(scope="session", name="template")
+def load_template(rules):
+    return template.load(rules)

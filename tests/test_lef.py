@@ -6,7 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
-from olive import draw, layers, lef, rules, spec, template
+from olive import draw, layers, lef, rules, spec
 
 CELLS = spec.CELLS
 COMMITTED = rules.ROOT / "lef"
@@ -14,19 +14,19 @@ INV = CELLS / "olive_inv_x1.toml"
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory, table, row):
+def gds(tmp_path_factory, rules, template):
     folder = tmp_path_factory.mktemp("gds")
     for name in spec.drawn():
-        draw.build(CELLS / f"{name}.toml", folder, table, row)
+        draw.build(CELLS / f"{name}.toml", folder, rules, template)
     return folder
 
 
 @pytest.fixture(scope="module")
-def abstracts(tmp_path_factory, gds, row):
+def abstracts(tmp_path_factory, gds, template):
     folder = tmp_path_factory.mktemp("lef")
     for name in spec.drawn():
-        lef.write_cell(CELLS / f"{name}.toml", gds, folder, row)
-    lef.write_site(folder, row)
+        lef.write_cell(CELLS / f"{name}.toml", gds, folder, template)
+    lef.write_site(folder, template)
     return folder
 
 
@@ -84,7 +84,7 @@ def test_tap_and_fill_class(name, kind, abstracts):
 # ----------------------------------------------------------------------------
 # Broken GDS
 # ----------------------------------------------------------------------------
-def test_missing_port_label(gds, row, tmp_path):
+def test_missing_port_label(gds, template, tmp_path):
     def drop_label(layout):
         texts = layout.cell("olive_inv_x1").shapes(layout.layer(*layers.lookup("Metal1.text")))
         doomed = [shape for shape in texts.each() if shape.is_text() and shape.text.string == "A"]
@@ -94,22 +94,22 @@ def test_missing_port_label(gds, row, tmp_path):
 
     folder = edited(gds, tmp_path / "gds", drop_label)
     with pytest.raises(lef.LefError, match="port A"):
-        lef.write_cell(INV, folder, tmp_path / "lef", row)
+        lef.write_cell(INV, folder, tmp_path / "lef", template)
     assert not (tmp_path / "lef" / "olive_inv_x1.lef").exists()
 
 
-def test_cell_missing_from_gds(gds, row, tmp_path):
+def test_cell_missing_from_gds(gds, template, tmp_path):
     def rename(layout):
         layout.cell("olive_inv_x1").name = "olive_other"
 
     folder = edited(gds, tmp_path / "gds", rename)
     with pytest.raises(lef.LefError, match="no cell olive_inv_x1"):
-        lef.write_cell(INV, folder, tmp_path / "lef", row)
+        lef.write_cell(INV, folder, tmp_path / "lef", template)
 
 
 # KLayout raises RuntimeError for an unreadable file. It is taken here as
 # long as it names the file, though the command line catches only LefError.
-def test_gds_file_missing(row, tmp_path):
+def test_gds_file_missing(template, tmp_path):
     with pytest.raises((lef.LefError, OSError, RuntimeError), match="olive_inv_x1.gds"):
-        lef.write_cell(INV, tmp_path / "empty", tmp_path / "lef", row)
+        lef.write_cell(INV, tmp_path / "empty", tmp_path / "lef", template)
     assert not (tmp_path / "lef" / "olive_inv_x1.lef").exists()

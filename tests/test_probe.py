@@ -8,8 +8,8 @@ from olive import kitdrc, probe, rules
 CASES = "tests/cases/reports"
 
 
-def make_probe(row, moved, left, bottom, right, top, rule="Act.b"):
-    return probe.Probe(row, rule, moved, left, bottom, right, top)
+def make_probe(entry, moved, left, bottom, right, top, rule="Act.b"):
+    return probe.Probe(entry, rule, moved, left, bottom, right, top)
 
 
 def marker(rule, left, bottom, right, top):
@@ -19,17 +19,16 @@ def marker(rule, left, bottom, right, top):
 # ----------------------------------------------------------------------------
 # Whole probe run
 # ----------------------------------------------------------------------------
-def test_every_row_binds(tmp_path):
-    table = rules.load()
-    probes, found = probe.run(table, tmp_path)
-    assert {entry.row for entry in probes} == {row["name"] for row in table.rows}
-    misses = {row: result for row, result in found.items() if not result[0]}
+def test_every_entry_binds(rules, tmp_path):
+    probes, found = probe.run(rules, tmp_path)
+    assert {each.entry for each in probes} == {entry["name"] for entry in rules.entries}
+    misses = {name: result for name, result in found.items() if not result[0]}
     assert misses == {}
 
 
-def test_row_without_drawing_fails(tmp_path):
-    table = rules.load()
-    extra = rules.Rules(table.rows + [dict(table.rows[1], name="active_width_twin", line=99)])
+def test_entry_without_drawing_fails(tmp_path):
+    entries = rules.load().entries
+    extra = rules.Rules(entries + [dict(entries[1], name="active_width_twin", line=99)])
     with pytest.raises(probe.ProbeError, match="active_width_twin"):
         probe.build(extra, tmp_path / "probes.gds")
 

@@ -12,16 +12,14 @@ CASES = rules.ROOT / "tests" / "cases" / "rules"
 # Committed table
 # ----------------------------------------------------------------------------
 def test_committed_table_matches_kit():
-    table = rules.load()
-    assert len(table.rows) > 0
-    assert rules.check_table(table) == []
+    assert len(rules.load().entries) > 0
+    assert rules.check_table(rules.read_table()) == []
 
 
-def test_every_row_names_a_kit_rule():
-    table = rules.read_table()
+def test_every_entry_names_a_kit_rule():
     found, literal = rules.kit_rules()
-    for row in table.rows:
-        assert rules.kit_value(row["rule"], found, literal) == pytest.approx(row["value"]), row["name"]
+    for entry in rules.read_table().entries:
+        assert rules.kit_value(entry["rule"], found, literal) == pytest.approx(entry["value"]), entry["name"]
 
 
 def test_kit_value_refuses_unknown_rule():
@@ -33,14 +31,14 @@ def test_kit_value_refuses_unknown_rule():
 # ----------------------------------------------------------------------------
 # Broken tables
 # ----------------------------------------------------------------------------
-# The off-grid and unknown-rule rows read cleanly and are caught only against
-# the kit, yet the message must still lead the reader to the row.
+# The off-grid and unknown-rule entries read cleanly and are caught only against
+# the kit, yet the message must still lead the reader to the entry.
 @pytest.mark.parametrize("case, line, words", [
     ("garbled_value.csv", 4, "not a number"),
     ("nan_value.csv", 4, "not a number"),
     ("three_columns.csv", 3, "3 columns"),
     ("wrong_header.csv", 1, "header"),
-    ("duplicate_name.csv", 5, "duplicate row name active_width"),
+    ("duplicate_name.csv", 5, "duplicate entry name active_width"),
     ("unknown_rule.csv", 4, "Xyz.q"),
     ("off_grid_step.csv", 4, "active_space"),
     ("bad_sense.csv", 4, "sense"),
@@ -56,7 +54,7 @@ def test_broken_table_names_file_and_line(case, line, words):
 
 def test_empty_table_names_file():
     path = CASES / "empty.csv"
-    with pytest.raises(rules.RuleError, match="no rows") as caught:
+    with pytest.raises(rules.RuleError, match="no entries") as caught:
         rules.load(path)
     assert str(path) in str(caught.value)
 
@@ -69,8 +67,7 @@ def test_missing_table_names_file(tmp_path):
 
 
 def test_grid_step_off_is_a_mismatch():
-    table = rules.read_table(CASES / "off_grid_step.csv")
-    problems = rules.check_table(table)
+    problems = rules.check_table(rules.read_table(CASES / "off_grid_step.csv"))
     assert len(problems) == 1
     assert problems[0].startswith("active_space (Act.b)")
     assert "table 0.215" in problems[0] and problems[0].endswith("kit 0.21")

@@ -6,7 +6,7 @@ import re
 import klayout.db as db
 import pytest
 
-from olive import draw, kitdrc, layers, rules, spec, template
+from olive import draw, kitdrc, layers, rules, spec, units
 
 CELLS = spec.CELLS
 CASES = rules.ROOT / "tests" / "cases" / "specs"
@@ -16,11 +16,11 @@ CASES = rules.ROOT / "tests" / "cases" / "specs"
 # Committed specs
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("name", spec.drawn())
-def test_committed_spec_builds(name, table, row, tmp_path):
+def test_committed_spec_builds(name, rules, template, tmp_path):
     cell = spec.read(CELLS / f"{name}.toml")
     assert cell.name == name
 
-    target = draw.build(CELLS / f"{name}.toml", tmp_path, table, row)
+    target = draw.build(CELLS / f"{name}.toml", tmp_path, rules, template)
     assert target == tmp_path / f"{name}.gds"
     assert sorted(tmp_path.iterdir()) == [target]
     layout = db.Layout()
@@ -75,19 +75,19 @@ def test_broken_spec_names_line(case, line, words):
 
 
 @pytest.mark.parametrize("case", [case for case, _, _ in BROKEN])
-def test_broken_spec_leaves_no_gds(case, table, row, tmp_path):
+def test_broken_spec_leaves_no_gds(case, rules, template, tmp_path):
     out = tmp_path / "gds"
     out.mkdir()
     with pytest.raises(spec.SpecError):
-        draw.build(CASES / case, out, table, row)
+        draw.build(CASES / case, out, rules, template)
     assert list(out.iterdir()) == []
 
 
-def test_strips_wider_than_sites(table, row, tmp_path):
+def test_strips_wider_than_sites(rules, template, tmp_path):
     out = tmp_path / "gds"
     out.mkdir()
     with pytest.raises(draw.DrawError, match="does not fit 1 sites"):
-        draw.build(CASES / "too_narrow.toml", out, table, row)
+        draw.build(CASES / "too_narrow.toml", out, rules, template)
     assert list(out.iterdir()) == []
 
 
@@ -101,8 +101,8 @@ LONE_CELL = {"LU.a", "LU.b", "nmosi.b"}
 
 
 @pytest.fixture(scope="module")
-def rows_gds(tmp_path_factory, table, row):
-    return draw.build(ROWS, tmp_path_factory.mktemp("rows"), table, row)
+def rows_gds(tmp_path_factory, rules, template):
+    return draw.build(ROWS, tmp_path_factory.mktemp("rows"), rules, template)
 
 
 def region(gds, name):
@@ -117,15 +117,15 @@ def test_rows_breaks_cuts_pass_kit_drc(rows_gds, tmp_path):
     assert markers == []
 
 
-def test_rows_breaks_cuts_geometry(rows_gds, table, row):
+def test_rows_breaks_cuts_geometry(rows_gds, rules, template):
     active, poly = region(rows_gds, "Activ"), region(rows_gds, "GatPoly")
-    heights = sorted(round(gate.bbox().to_dtype(layers.DBU).height(), 3) for gate in (active & poly).each())
+    heights = sorted(round(gate.bbox().to_dtype(units.DBU).height(), 3) for gate in (active & poly).each())
 
     # Four gates, the narrow one in the NMOS band of column 5
     assert heights == [0.15, 0.39, 0.52, 0.52]
 
     # The break leaves two islands per band, and column 1 is cut between the bands
     assert active.count() == 4
-    logic = draw.Logic(draw.Builder("probe", 6 * row.site, table, row), spec.read(ROWS))
+    logic = draw.Logic(draw.Builder("probe", 6 * template.site, rules, template), spec.read(ROWS))
     assert [piece[0] for piece in logic.segments[1]] == ["A", "B"]
     assert [piece[0] for piece in logic.segments[5]] == ["C"]

@@ -28,10 +28,10 @@ abut in every flip.
 The table below gives each band for a cell in orientation N, with y measured up from the VSS
 edge. Values are those printed by ``python3 -m olive template`` on 2026-12-22 from the
 committed rule table and template. A value marked as a choice is set in the template and
-checked against the rule rows named beside it.
+checked against the rule entries named beside it.
 
 =====================  ================================  =========================================================
-Item                   Value (um)                        Rule rows and derivation
+Item                   Value (um)                        Rule entries and derivation
 =====================  ================================  =========================================================
 Height                 5.04                              12 tracks of 0.42 (choice)
 VSS and VDD rails      Metal1, 0.44 wide, at y = 0       choice, at least M1.a (0.16)
@@ -80,7 +80,7 @@ the VNW rail. Both ties reach their bias rails through Via1. Its numbers are lis
 orientation R0, with x measured from the tap's left side.
 
 =====================  ================================  =========================================================
-Item                   Value                             Rule rows and derivation
+Item                   Value                             Rule entries and derivation
 =====================  ================================  =========================================================
 Bar inset              0.31 um                           NW.b / 2, so two bars back to back are 0.62 apart
 Bar                    x = 0.31 to 0.93 um               NW.a and nmosi.d (0.62)

@@ -10,14 +10,11 @@ from pathlib import Path
 
 from olive import bias, characterise, draw, kitdrc, lef, liberty, logic, probe, rules, spec, template
 
-CELLS = Path("cells")
 VERILOG_CORNER = "run_typ_1p20V_25C"
 
 
 def cell_specs(names):
-    if names:
-        return [CELLS / f"{name}.toml" for name in names]
-    return sorted(CELLS.glob("*.toml"))
+    return [spec.CELLS / f"{name}.toml" for name in names or spec.drawn()]
 
 
 def cores():
@@ -59,10 +56,38 @@ def run_characterise(args):
         folder.mkdir(parents=True, exist_ok=True)
         for name, result in results[args.verilog_corner].items():
             path = folder / f"{name}.v"
-            path.write_text(liberty.verilog(result, args.verilog_corner, title(CELLS / f"{name}.cdl")))
+            path.write_text(liberty.verilog(result, args.verilog_corner, title(spec.CELLS / f"{name}.cdl")))
             print(path)
     print(f"characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
           f"in {time.time() - start:.0f} s")
+    return 0
+
+
+def run_layout(args, rules, template):
+    if args.command == "gds":
+        for path in cell_specs(args.cells):
+            print(draw.build(path, args.out, rules, template))
+    elif args.command == "lef":
+        for path in cell_specs(args.cells):
+            print(lef.write_cell(path, "build/gds", args.out, template))
+        print(lef.write_site(args.out, template))
+    elif args.command == "probe":
+        start = time.time()
+        probes, found = probe.run(rules, "build/probe")
+        seconds = time.time() - start
+        day = datetime.date.today().isoformat()
+        probe.write_doc(rules, found, args.doc, f"``make rules-doc`` on {day}, build and run_drc.py {seconds:.0f} s")
+        misses = [name for name, (binds, at, past) in found.items() if not binds]
+        for name, (binds, at, past) in found.items():
+            print(f"{name:26} {'binds' if binds else 'MISS'}  at value {at}  one step past {past}")
+        if misses:
+            print(f"olive: entries not shown binding: {', '.join(misses)}", file=sys.stderr)
+            return 1
+    elif args.command == "bias":
+        run_bias(args)
+    elif args.command == "template":
+        for key, value in template.as_dict().items():
+            print(f"{key:18} {value}")
     return 0
 
 
@@ -104,7 +129,7 @@ def main(argv=None):
     command.add_argument("--verilog", default="build/verilog")
     command.add_argument("--verilog-corner", default=VERILOG_CORNER)
     command = commands.add_parser("bias")
-    command.add_argument("cells", nargs="*", default=["olive_inv_x1", "olive_nand2_x1"])
+    command.add_argument("cells", nargs="*", default=[name for name in spec.drawn() if name in bias.CELLS])
     command.add_argument("--table", default="doc/bias_table.rst")
     command.add_argument("--out", default="build/bias")
     args = parser.parse_args(argv)
@@ -117,37 +142,12 @@ def main(argv=None):
             return 1
 
     try:
-        table = rules.load()
-        row = template.load(table)
-        if args.command == "gds":
-            for path in cell_specs(args.cells):
-                print(draw.build(path, args.out, table, row))
-        elif args.command == "lef":
-            for path in cell_specs(args.cells):
-                print(lef.write_cell(path, "build/gds", args.out, row))
-            print(lef.write_site(args.out, row))
-        elif args.command == "probe":
-            start = time.time()
-            probes, found = probe.run(table, "build/probe")
-            seconds = time.time() - start
-            day = datetime.date.today().isoformat()
-            probe.write_doc(table, found, args.doc, f"``make rules-doc`` on {day}, build and run_drc.py {seconds:.0f} s")
-            misses = [row for row, (binds, at, past) in found.items() if not binds]
-            for row, (binds, at, past) in found.items():
-                print(f"{row:26} {'binds' if binds else 'MISS'}  at value {at}  one step past {past}")
-            if misses:
-                print(f"olive: rows not shown binding: {', '.join(misses)}", file=sys.stderr)
-                return 1
-        elif args.command == "bias":
-            run_bias(args)
-        elif args.command == "template":
-            for key, value in row.table().items():
-                print(f"{key:18} {value}")
+        checked = rules.load()
+        return run_layout(args, checked, template.load(checked))
     except (rules.RuleError, spec.SpecError, draw.DrawError, lef.LefError, probe.ProbeError,
             kitdrc.DrcError, bias.BiasError) as error:
         print(f"olive: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

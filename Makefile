@@ -5,7 +5,6 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
-BIAS_CELLS := olive_inv_x1 olive_nand2_x1
 
 .PHONY: all gds lef extract lib views signoff bias test clean clean-cells rules-doc
 
@@ -46,7 +45,7 @@ views: lib
 # Well-bias study on the extracted netlists
 # ----------------------------------------------------------------------------
 bias: extract
-	$(PYTHON) -m olive bias $(BIAS_CELLS)
+	$(PYTHON) -m olive bias
 
 # ----------------------------------------------------------------------------
 # Rule table probe

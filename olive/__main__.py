@@ -26,9 +26,11 @@ def cores():
 
 def title(path):
     """The description on a file's banner line."""
-    for line in Path(path).read_text().splitlines()[:4]:
+    path = Path(path)
+    name = path.relative_to(rules.ROOT) if path.is_absolute() else path
+    for line in path.read_text().splitlines()[:4]:
         text = line.lstrip("*#/ ").strip()
-        if text.startswith(str(path)) and "  " in text:
+        if text.startswith(str(name)) and "  " in text:
             return text.split("  ", 1)[1].strip()
     return Path(path).stem
 

@@ -135,3 +135,9 @@ def test_ebufn_arcs_from_its_function():
     states = characterise.leakage_states(cell)
     assert {"A": 1, "TE_B": 1, "Z": 0} in states and {"A": 1, "TE_B": 1, "Z": 1} in states
     assert len(states) == 6
+
+
+def test_verilog_title_from_cdl_banner():
+    from olive import __main__ as command, spec
+    assert command.title(spec.CELLS / "olive_inv_x1.cdl") == "Inverter, drive 1"
+    assert command.title("cells/olive_inv_x1.cdl") == "Inverter, drive 1"

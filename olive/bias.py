@@ -6,9 +6,7 @@ import itertools
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -327,15 +325,11 @@ class Job:
     names: tuple
 
 
-def run_job(job, ngspice, init):
-    job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / ".spiceinit").write_text(init)
-    (job.folder / "run.sp").write_text(job.deck)
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=job.folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (job.folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise BiasError(f"ngspice exited {result.returncode} in {job.folder}")
+def run_job(job, root):
+    try:
+        text = kit.run_deck(job.folder, job.deck, root)
+    except kit.KitError as error:
+        raise BiasError(str(error)) from None
     try:
         return read_values(text, [name.lower() for name in job.names])
     except BiasError as error:
@@ -344,13 +338,13 @@ def run_job(job, ngspice, init):
 
 def run_jobs(jobs, workers=None, pdk_root=None):
     """Every job in its own folder, one worker per core and one ngspice thread a run."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BiasError("ngspice is not on PATH")
-    models, osdi = kit_models(pdk_root)
-    init = spiceinit(osdi)
+    try:
+        kit.ngspice()
+    except kit.KitError as error:
+        raise BiasError(str(error)) from None
+    models, _ = kit_models(pdk_root)
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        return list(pool.map(lambda job: run_job(job, ngspice, init), jobs))
+        return list(pool.map(lambda job: run_job(job, models.parent), jobs))
 
 
 # ----------------------------------------------------------------------------

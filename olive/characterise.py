@@ -7,7 +7,6 @@ import math
 import multiprocessing
 import os
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -488,18 +487,11 @@ def parse(text, names, where="ngspice"):
 
 
 def run(job):
-    folder = Path(job.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    models = kit_models()
-    (folder / ".spiceinit").write_text(spiceinit(models))
-    (folder / "cell.spice").write_text(job.netlist)
-    (folder / "run.sp").write_text(job.deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{folder / 'run.sp'}: ngspice exit {result.returncode}")
-    return job.key, parse(text, job.names, str(folder / "run.sp"))
+    try:
+        text = kit.run_deck(job.folder, job.deck, kit_models(), {"cell.spice": job.netlist})
+    except kit.KitError as error:
+        raise CharacteriseError(str(error)) from None
+    return job.key, parse(text, job.names, str(Path(job.folder) / "run.sp"))
 
 
 def pool_run(jobs, workers):

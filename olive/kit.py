@@ -1,6 +1,10 @@
 # ============================================================================
 # olive/kit.py  ngspice set-up of the kit's device models
 # ============================================================================
+import shutil
+import subprocess
+from pathlib import Path
+
 from olive import rules
 
 MODEL_LIBS = (("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
@@ -43,3 +47,27 @@ def spiceinit(root):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {root / 'osdi' / name}" for name in OSDI]
     return "\n".join(lines) + "\n"
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise KitError("ngspice is not on PATH")
+    return path
+
+
+def run_deck(folder, deck, root, files=None):
+    """One ngspice run in its own folder, one thread; the text it printed, or KitError."""
+    command = ngspice()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(root))
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run([command, "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    if result.returncode != 0:
+        raise KitError(f"{folder / 'run.sp'}: ngspice exited {result.returncode}")
+    return text

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from olive import bias, rules
+from olive import bias, kit, rules
 
 CASES = rules.ROOT / "tests" / "cases" / "bias"
 INV = bias.CELLS["olive_inv_x1"]
@@ -244,7 +244,7 @@ def test_netlist_with_wrong_ports_fails():
 def test_missing_kit_or_ngspice_fails(tmp_path, monkeypatch):
     with pytest.raises(bias.BiasError):
         bias.kit_models(tmp_path / "nokit")
-    monkeypatch.setattr(bias.shutil, "which", lambda name: None)
+    monkeypatch.setattr(kit.shutil, "which", lambda name: None)
     with pytest.raises(bias.BiasError, match="ngspice"):
         bias.run_jobs([], workers=1)
 

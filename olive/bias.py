@@ -105,8 +105,15 @@ class State:
 RUN = Point(0, 0)
 
 
-def working_point(path=LIMITS):
-    """The standby set of the sign-off limits, which must be one point at every corner."""
+def millivolts(value, what):
+    """A bias or supply from the limits file in mV, which must be a finite number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BiasError(f"{what} is {value!r}, not a number of volts")
+    return round(1000 * value)
+
+
+def standby_corners(path=LIMITS):
+    """(corner, point) of every standby corner of the limits file."""
     path = Path(path)
     if not path.is_file():
         raise BiasError(f"{path} is missing")
@@ -114,20 +121,41 @@ def working_point(path=LIMITS):
         corners = tomllib.loads(path.read_text()).get("corner", [])
     except tomllib.TOMLDecodeError as error:
         raise BiasError(f"{path}: {error}") from None
-    found = set()
-    for corner in corners:
-        if not corner.get("name", "").startswith("standby_"):
+    found = []
+    for entry in corners:
+        name = entry.get("name", "")
+        if not name.startswith("standby_"):
             continue
-        params = corner.get("params", {})
-        try:
-            pwell = round(-1000 * params["vpw"])
-            nwell = round(1000 * (params["vnw"] - corner["vdd"]))
-        except (KeyError, TypeError):
-            raise BiasError(f"{path}: standby corner {corner.get('name')} lacks vdd, vpw or vnw") from None
-        found.add(Point(pwell, nwell))
+        params = entry.get("params", {})
+        if not isinstance(params, dict):
+            raise BiasError(f"{path}: params of standby corner {name} is {params!r}, not a table")
+        for key, table in (("vdd", entry), ("vpw", params), ("vnw", params)):
+            if key not in table:
+                raise BiasError(f"{path}: standby corner {name} lacks {key}")
+        vdd = millivolts(entry["vdd"], f"{path}: vdd of {name}")
+        vpw = millivolts(params["vpw"], f"{path}: vpw of {name}")
+        vnw = millivolts(params["vnw"], f"{path}: vnw of {name}")
+        corner = Corner(name, entry.get("process", ""), vdd, entry.get("temp"))
+        found.append((corner, Point(-vpw, vnw - vdd)))
+    if not found:
+        raise BiasError(f"{path} holds no standby corner")
+    return found
+
+
+def working_point(path=LIMITS):
+    """The standby set of the sign-off limits, which must be one point at every corner."""
+    found = {point for _, point in standby_corners(path)}
     if len(found) != 1:
         raise BiasError(f"{path}: {len(found)} standby bias points, expected exactly one")
     return found.pop()
+
+
+def check_limits(path=LIMITS):
+    """Every standby corner of the limits file within the device and junction limits."""
+    found = standby_corners(path)
+    for corner, point in found:
+        check_point(point, [corner])
+    return found
 
 
 def depth_limit(corners=CORNERS):

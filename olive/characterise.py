@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from olive import kit, logic
+from olive import bias, kit, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "olive.limits.toml"
@@ -68,6 +68,10 @@ class Corner:
 
 
 def load_corners(path=LIMITS, names=None):
+    try:
+        bias.check_limits(path)
+    except bias.BiasError as error:
+        raise CharacteriseError(str(error)) from None
     with open(path, "rb") as handle:
         entries = tomllib.load(handle).get("corner", [])
     corners = []

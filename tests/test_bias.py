@@ -204,6 +204,35 @@ def test_grid_past_limit_is_refused():
     assert max(point.pwell for point in points) == max(point.nwell for point in points) == 330
 
 
+def test_standby_corners_of_the_limits_are_within_the_device_limit():
+    found = {corner.name: (corner.vdd_mv + point.pwell, corner.vdd_mv + point.nwell)
+             for corner, point in bias.check_limits()}
+    assert found == {"standby_typ_1p20V_25C":   (1500, 1350),
+                     "standby_slow_1p08V_125C": (1380, 1230),
+                     "standby_fast_1p32V_125C": (1620, 1470),
+                     "standby_fast_1p32V_m40C": (1620, 1470)}
+
+
+def test_limits_at_the_device_limit_pass():
+    found = bias.check_limits(CASES / "limits_at_limit.toml")
+    assert [point for _, point in found] == [bias.Point(330, 330)] * 2
+
+
+@pytest.mark.parametrize("name, says", [
+    ("limits_vpw_past.toml", "VDD - VPW is 1660 mV at standby_fast_1p32V_125C"),
+    ("limits_vnw_past.toml", "VNW - VSS is 1660 mV at standby_fast_1p32V_m40C"),
+])
+def test_limits_past_the_device_limit_fail(name, says):
+    with pytest.raises(bias.BiasError, match=says):
+        bias.check_limits(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["limits_vpw_garbled.toml", "limits_vpw_missing.toml", "missing.toml"])
+def test_limits_without_a_readable_vpw_fail(name):
+    with pytest.raises(bias.BiasError):
+        bias.check_limits(CASES / name)
+
+
 def test_working_point_of_the_limits():
     assert bias.working_point() == bias.Point(300, 150)
     with pytest.raises(bias.BiasError):

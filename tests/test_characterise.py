@@ -76,6 +76,22 @@ def test_verilog_delay_is_the_centre_of_its_table():
 
 
 # ----------------------------------------------------------------------------
+# Corners and their bias
+# ----------------------------------------------------------------------------
+def test_every_corner_of_the_limits_is_loaded():
+    names = [corner.name for corner in characterise.load_corners()]
+    assert len(names) == 8
+    assert "run_fast_1p32V_m40C" in names and "standby_fast_1p32V_125C" in names
+
+
+@pytest.mark.parametrize("name", ["limits_vpw_past.toml", "limits_vnw_past.toml", "limits_vpw_garbled.toml",
+                                  "limits_vpw_missing.toml"])
+def test_limits_past_the_device_limit_stop_the_characteriser(name):
+    with pytest.raises(CharacteriseError):
+        characterise.load_corners(characterise.ROOT / "tests" / "cases" / "bias" / name)
+
+
+# ----------------------------------------------------------------------------
 # Missing netlist and garbled ngspice output
 # ----------------------------------------------------------------------------
 def test_missing_netlist_fails(tmp_path):

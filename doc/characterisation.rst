@@ -7,11 +7,42 @@ Olive characterisation
 
 Every Olive cell is characterised in ngspice on the netlist that ``signoff extract`` writes
 (``build/extracted/CELL.spice``), with the kit's device models at each corner of
-``signoff/olive.limits.toml``. The run set holds the wells at the supplies, and the standby set
-holds VPW at -0.30 V and VNW at VDD + 0.15 V, the standby bias that the bias study states. ``python3 -m olive characterise`` (``make lib``)
-writes one Liberty file for each of the four corners and one Verilog model for each cell.
+``signoff/olive.limits.toml``. Each of the kit's four corners is taken in two bias sets, so
+``python3 -m olive characterise`` (``make lib``) writes eight Liberty files and one Verilog model
+for each cell.
 
-1. Simulation runs
+1. Corners
+----------
+
+The run set holds the wells at the supplies, and the standby set holds VPW at -0.30 V and VNW at
+VDD + 0.15 V, the standby bias that the bias study states. The corners of each set are listed
+below.
+
+==========  =======  =======  ========  =============  =================
+Corner      Process  VDD (V)  Temp (C)  Run VPW, VNW   Standby VPW, VNW
+==========  =======  =======  ========  =============  =================
+typ         tt       1.20     25        0, 1.20        -0.30, 1.35
+slow        ss       1.08     125       0, 1.08        -0.30, 1.23
+fast, hot   ff       1.32     125       0, 1.32        -0.30, 1.47
+fast, cold  ff       1.32     -40       0, 1.32        -0.30, 1.47
+==========  =======  =======  ========  =============  =================
+
+Before any run the characteriser checks every standby corner of the limits file against the
+device limit of 1.65 V between any two terminals of an LV device (SG13G2 Process Specification,
+section 2.1). It stops if VDD - VPW or VNW - VSS exceeds that limit at any standby corner, or if
+a bias cannot be read. The wells meet at a junction, so VNW - VPW is held to the junction
+breakdown of 12 V instead. The standby corners put the voltages of the next table across the
+devices and the well junction.
+
+==========  ===========  ===========  ===========
+Corner      VDD - VPW    VNW - VSS    VNW - VPW
+==========  ===========  ===========  ===========
+typ         1.50 V       1.35 V       1.65 V
+slow        1.38 V       1.23 V       1.53 V
+fast        1.62 V       1.47 V       1.77 V
+==========  ===========  ===========  ===========
+
+2. Simulation runs
 ------------------
 
 Each measurement set is one ngspice deck in a run folder of its own under ``build/char/CORNER/CELL``.
@@ -33,7 +64,7 @@ each with its own load capacitor and its own four supply sources, and drives the
 one source through a rise and a fall. A cell has one such transient for each input pin, side
 state and slew.
 
-2. Figures
+3. Figures
 ----------
 
 The grid is that of the kit's ``sg13g2_stdcell`` Liberty (slews 0.0186 to 2.5074 ns, loads 0.001
@@ -65,7 +96,7 @@ A measurement fails the run where ngspice reports an error or a failed measure, 
 crossing falls outside its edge's window, or where an output has not settled to within 2 % of
 its rail at the end of the window.
 
-3. Views
+4. Views
 --------
 
 The files written by ``make lib`` are listed below. ``make views`` copies them over the committed
@@ -76,8 +107,12 @@ File                                         Contents
 ===========================================  =====================================================
 ``lib/olive_run_typ_1p20V_25C.lib``          run set, tt, 1.20 V, 25 C
 ``lib/olive_run_slow_1p08V_125C.lib``        run set, ss, 1.08 V, 125 C
+``lib/olive_run_fast_1p32V_125C.lib``        run set, ff, 1.32 V, 125 C
+``lib/olive_run_fast_1p32V_m40C.lib``        run set, ff, 1.32 V, -40 C
 ``lib/olive_standby_typ_1p20V_25C.lib``      standby set, tt, 1.20 V, 25 C
 ``lib/olive_standby_slow_1p08V_125C.lib``    standby set, ss, 1.08 V, 125 C
+``lib/olive_standby_fast_1p32V_125C.lib``    standby set, ff, 1.32 V, 125 C
+``lib/olive_standby_fast_1p32V_m40C.lib``    standby set, ff, 1.32 V, -40 C
 ``verilog/CELL.v``                           function with supply ports, specify delays from
                                              the centre of the run typ tables
 ===========================================  =====================================================
@@ -87,7 +122,7 @@ one of type ``pwell``, and each library's ``voltage_map`` carries its corner's b
 three-state conditions are kept in ``lib/cells.toml``, and pin directions come from each cell's
 CDL.
 
-4. Standby figures
+5. Standby figures
 ------------------
 
 The leakage of each cell and state in both sets is given below, in pW. The values are those of
@@ -111,11 +146,32 @@ olive_ebufn_x2    A&TE_B&!Z       167.6     103.6         0.618    948.8     709
 olive_ebufn_x2    A&TE_B&Z        126.0     79.33         0.629    627.4     436.9         0.696
 ================  ==============  ========  ============  =======  ========  ============  =======
 
+The fast corners are given in the same way in the next table. Their values are those of the
+run of section 6.
+
+================  ==============  ========  ============  =======  ========  ============  =======
+Cell              State           Run hot   Standby hot   Ratio    Run cold  Standby cold  Ratio
+================  ==============  ========  ============  =======  ========  ============  =======
+olive_inv_x1      !A              6806      2802          0.412    65.70     62.15         0.946
+olive_inv_x1      A               22210     12950         0.583    151.2     135.7         0.897
+olive_nand2_x1    !A&!B           1790      797.2         0.445    120.6     119.8         0.993
+olive_nand2_x1    !A&B            7125      3126          0.439    185.9     182.0         0.979
+olive_nand2_x1    A&!B            6145      2528          0.411    64.30     61.07         0.950
+olive_nand2_x1    A&B             44410     25900         0.583    302.4     271.3         0.897
+olive_ebufn_x2    !A&!TE_B        49740     25490         0.512    348.4     309.0         0.887
+olive_ebufn_x2    A&!TE_B         51510     26430         0.513    296.0     253.5         0.856
+olive_ebufn_x2    !A&TE_B&!Z      55930     31530         0.564    268.9     220.2         0.819
+olive_ebufn_x2    !A&TE_B&Z       39580     20720         0.523    234.8     203.2         0.865
+olive_ebufn_x2    A&TE_B&!Z       51420     28430         0.553    266.5     222.6         0.835
+olive_ebufn_x2    A&TE_B&Z        35060     17610         0.502    232.4     205.5         0.884
+================  ==============  ========  ============  =======  ========  ============  =======
+
 The extracted tap and fill hold capacitors only, so their leakage is zero in every set. Their
 well junctions are not in the netlist.
 
-The standby bias slows the inverter at the centre of the grid (slew 0.3294 ns, load 0.0648 pF,
-same run) as the next table gives.
+The standby bias slows the inverter at the centre of the grid (slew 0.3294 ns, load 0.0648 pF)
+as the next table gives. The typ and slow rows come from the same run as the first leakage table,
+and the fast rows from the run of section 6.
 
 =======================  ==========  ==========  ==========
 Corner                   Run         Standby     Penalty
@@ -124,17 +180,22 @@ typ, rise                0.3318 ns   0.3450 ns   4.0 %
 typ, fall                0.3010 ns   0.3220 ns   7.0 %
 slow, rise               0.4457 ns   0.4682 ns   5.0 %
 slow, fall               0.4060 ns   0.4401 ns   8.4 %
+fast hot, rise           0.2514 ns   0.2606 ns   3.7 %
+fast hot, fall           0.2431 ns   0.2579 ns   6.1 %
+fast cold, rise          0.2530 ns   0.2624 ns   3.7 %
+fast cold, fall          0.2399 ns   0.2564 ns   6.9 %
 =======================  ==========  ==========  ==========
 
-5. Run time
+6. Run time
 -----------
 
-``taskset -c 0,1 python3 -m olive characterise --jobs 2`` took 488 s wall time (``/usr/bin/time``,
-8 min 9 s) on 2026-12-22 for the five cells at the four corners, on the extracted netlists that
-``make extract`` had written. EBUFN X2 takes most of it, with 23 ngspice runs a corner against
-16 for NAND2 X1 and 9 for INV X1. The limit is 15 minutes on two cores.
+``/usr/bin/time -v taskset -c 0,1 python3 -m olive characterise --jobs 2`` took 998 s wall time
+(16 min 38 s) on 2026-12-23 for the five cells at the eight corners, on the extracted netlists
+that ``signoff extract`` had written. EBUFN X2 takes most of it, with 23 ngspice runs a corner
+against 16 for NAND2 X1 and 9 for INV X1. The limit is 30 minutes on two cores for the four
+corners in both sets.
 
-6. Open items
+7. Open items
 -------------
 
 The sign-off's arcs check does not simulate the three-state disable arcs, nor the energy of

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all gds lef tracks access extract lib views signoff block checks standin bias test clean clean-cells rules-doc
+.PHONY: all gds lef tracks access extract lib views benches leakage-table signoff block checks standin bias test clean clean-cells rules-doc
 
 all: checks signoff
 
@@ -34,8 +34,20 @@ access:
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: lef lib block
+signoff: lef lib benches block
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Benches written from the cells
+# ----------------------------------------------------------------------------
+# make benches writes build/benches, which the rebuilt check compares with the
+# committed decks. make leakage-table writes doc/leakage_table.rst from the
+# leakage bench of the last signoff run.
+benches: gds
+	$(PYTHON) -m olive leakage deck --out build/benches/leakage.sp
+
+leakage-table:
+	$(PYTHON) -m olive leakage table --runs build/signoff/olive/spec/leakage --out doc/leakage_table.rst
 
 # ----------------------------------------------------------------------------
 # Characterisation
@@ -112,7 +124,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 clean-cells:
-	rm -rf build/gds build/lef build/signoff build/extracted build/char build/lib build/verilog build/block build/checks build/standin
+	rm -rf build/gds build/lef build/benches build/signoff build/extracted build/char build/lib build/verilog build/block build/checks build/standin
 
 clean:
 	rm -rf build

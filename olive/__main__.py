@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from olive import (access, bias, characterise, draw, kitdrc, lef, liberty, logic, merge, probe, rows, rules, spec,
-                   standin, taps, template, tracks, wells)
+from olive import (access, bias, characterise, draw, kitdrc, layers, leakage, lef, liberty, logic, merge, probe, rows,
+                   rules, spec, standin, taps, template, tracks, wells)
 
 VERILOG_CORNER = "run_typ_1p20V_25C"
 
@@ -225,6 +225,16 @@ def run_bias(args):
     print(note)
 
 
+def run_leakage(args):
+    if args.action == "deck":
+        leakage.write_deck(args.out or "build/benches/leakage.sp", gds_dir=args.gds)
+    elif args.action == "post":
+        leakage.post(args.out)
+    else:
+        print(leakage.write_table(args.runs, args.out or "doc/leakage_table.rst"))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="olive")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -278,7 +288,19 @@ def main(argv=None):
     command.add_argument("--verilog")
     command.add_argument("--out", default="build/standin")
     command.add_argument("--timeout", type=float, default=600)
+    command = commands.add_parser("leakage")
+    command.add_argument("action", choices=("deck", "post", "table"))
+    command.add_argument("--out")
+    command.add_argument("--gds", default="build/gds")
+    command.add_argument("--runs", default="build/signoff/olive/spec/leakage")
     args = parser.parse_args(argv)
+
+    if args.command == "leakage":
+        try:
+            return run_leakage(args)
+        except (leakage.LeakageError, logic.LogicError, layers.LayerError, OSError) as error:
+            print(f"olive: {error}", file=sys.stderr)
+            return 1
 
     if args.command == "characterise":
         try:

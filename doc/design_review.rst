@@ -44,6 +44,14 @@ finding tables is not written yet.
    * - ``tests/test_ebufn_bounce.py``
      - L di/dt of the reference against its VSS lead peak at tt (within 30 %), and the di/dt
        ratios at a 0.5 ps step against those at 1 ps (within 5 %).
+   * - ``benches/leakage.sp`` and ``tests/test_leakage.py``
+     - Standby over run leakage of every cell and state at every standby corner, every pin and
+       the well junctions counted, the median at tt, and the kit's cells beside. The tests hold
+       one state against lone devices and the junction density against the diode equation.
+   * - ``make checks``
+     - The ring and tie checks and the ``run_lvs.py`` stand-in on the routed block and on
+       tapped rows, with the faults ``ring_gap``, ``missing_end_tap``, ``tap_pitch`` and
+       ``ring_gap_lvs``.
    * - ``benches/ebufn_drive.sp`` and ``tests/test_ebufn_drive.py``
      - EBUFN X2 output current over the kit's ``sg13g2_ebufn_2``, graded at the run corners and
        reported at the standby corners, and the tt currents against a hand calculation.
@@ -99,9 +107,10 @@ The findings on nBuLay, the isolation ring and the tap are listed below.
        NWell AND nBuLay) and the ``run_lvs.py`` stand-in with a substrate tie, both run on tapped
        rows and on the routed block. The ring faults name these commands. ``signoff``
        ``routed`` cannot see the gap, which stays a ``tool:`` row.
-     - The ring-gap patch and the missing-end-tap patch must each fail the ring check and the
-       stand-in, and the clean copies must pass.
-     - not written yet (part 5)
+     - Faults ``ring_gap`` and ``missing_end_tap`` fail the ring check of ``make checks``, and
+       ``ring_gap_lvs`` fails the ``run_lvs.py`` stand-in of ``make standin``. The clean block
+       and tapped rows pass both. ``tests/test_wells.py`` holds the ring check.
+     - in place, ``routed`` not seeing the gap open as a ``tool:`` row
    * - 3
      - One tie per segment at a 28 um pitch. With R0 taps at x = 0 and 28 um the tie ends at
        1.54 um and the last NMOS ends at 27.61 um, 26.1 um from the only tie of its well, beyond
@@ -111,10 +120,10 @@ The findings on nBuLay, the isolation ring and the tap are listed below.
      - A tap in R0 at most every 42 sites (20.16 um) in every row, placed by the block's own
        script. The farthest NMOS is then 18.46 um from its tie. The project's tie check runs per
        ring hole.
-     - ``tests/test_template.py`` recomputes the pitch and the 18.46 um. The tie check with a
-       case 5 nm past 20 um and a tie across the bar present, which must fail, and the 28 um
-       pitch patch on the block are not written yet.
-     - in part, tie check not written yet (part 5)
+     - ``tests/test_template.py`` recomputes the pitch and the 18.46 um. ``tests/test_wells.py``
+       holds the tie check with a case 5 nm past 20 um and a tie across the bar, which must fail.
+       Fault ``tap_pitch`` (taps every 28 um) fails the tie check of ``make checks``.
+     - in place
    * - 4
      - A bar on the tap's edge. A tap after a tap puts the tie (ending at 1.54 um) 0.38 um from
        the next bar at 1.92 um, below nmosi.c (0.39 um), and ``signoff`` ``abutment`` lays that
@@ -211,9 +220,11 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
      - Working standby bias of VPW = -0.30 V and VNW = VDD + 0.10 V. The bias study sets the
        final value within the device limit, and the binding ratio must stay below 1 in every
        state at every corner.
-     - Leakage bench at ss for NAND2 with both inputs low and for the states of AOI21 and EBUFN
-       with the NMOS stack off.
-     - not written yet (parts 4 and 6)
+     - Leakage bench (``benches/leakage.sp``), rows ``leakage_nand2_x1`` and
+       ``leakage_ebufn_x2`` at every standby corner. NAND2 X1 with both inputs low reads 0.820 at
+       ss 125 C and EBUFN X2 at most 0.784 there (``signoff sim`` of 2026-12-23). AOI21 is not
+       drawn yet.
+     - in place for NAND2 X1 and EBUFN X2, AOI21 not drawn yet (part 7)
    * - 7
      - EBUFN X2 sized to the kit's width is twice as strong. ``sg13g2_ebufn_2`` drives Z through
        two-device stacks, 307 uA NMOS and 220 uA PMOS at 1.2 V, tt, against 579 uA and 473 uA
@@ -290,15 +301,17 @@ test or run that holds it in the project.
        the recommended one contact per 50 um2. The tap's p+ tie carries one contact.
      - ``tests/test_template.py`` counts the tie's contact
    * - Characterisation
-     - About 11 minutes on 2 cores with a largest time step of 10 ps, against 15 minutes.
-     - Characteriser run, not written yet (part 4)
+     - About 11 minutes on 2 cores with a largest time step of 10 ps, against 15 minutes, for
+       two corners. With the fast corners the budget is 30 minutes (finding 16).
+     - Characteriser time on two cores (finding 16)
    * - Rule-table probe
      - One ``run_drc.py`` run of 10 to 13 s on a small GDS, slower with ``--mp=2``. The run
        ``make rules-doc`` of 2026-12-22 took 14 s for build and DRC, against 3 minutes.
      - Rule table probe results
    * - Row-end cap
      - OpenROAD mirrors the row-end cap as the tap needs.
-     - Routed block, not written yet (part 5)
+     - Routed block (``make block``), whose taps the project's own script places, R0 at each
+       row start and mirrored at each row end, and ``python3 -m olive taps --check`` judges
 
 6. Second review of the plan
 ----------------------------
@@ -323,20 +336,25 @@ updated when that part lands.
      - A leakage corner at ff, 1.32 V, 125 C in the bias study, in the leakage and disabled-Z
        rows and in the published leakage of both sets.
      - 4
-     - not built yet
+     - fixed. Corners ``run_fast_1p32V_125C`` and ``standby_fast_1p32V_125C`` have Liberty in
+       both sets, and the leakage rows are judged there. The disabled-Z row belongs to the
+       bias-switch bench, not built yet.
    * - 2
      - The leakage sum covers only VDD, VSS, VPW and VNW, so gate current entering through an
        input pin (INV with A = 1) and current through a disabled EBUFN's Z held at a rail are not
        counted.
      - Sum V x I over every cell pin, inputs and held outputs included.
      - 4
-     - not built yet
+     - fixed. The leakage bench and the characteriser sum V x I over every pin with a source,
+       inputs and a Z held at each rail included. ``tests/test_leakage.py`` holds INV X1 with A
+       low against two lone devices.
    * - 3
      - The budget of a median standby-to-run leakage ratio of at most 0.5 at the typical corner
        has no graded row.
      - A spec row for that median.
      - 6
-     - not built yet
+     - fixed. Row ``leakage_median`` at the typical standby corner reads 0.656. It is open,
+       marked out of reach after three recorded attempts (finding 15)
    * - 4
      - The bounce bench measures only the VSS lead, so the PMOS legs of EBUFN X2 are not tested
        on a rising Z.
@@ -348,3 +366,59 @@ updated when that part lands.
        1.24 to 1.77 times its VDD droop. On the new bench, in ``signoff run`` of 2026-12-22, the
        drawn circuit's schematic gives 0.62 to 1.00 (VSS) and 0.62 to 0.97 (VDD), so both rows
        stay open at the slow corners
+
+7. Leakage and the fast corners
+-------------------------------
+
+The findings of the review after the first cells on the leakage bench and the fast corners are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 12
+     - Kit diode subcircuits in the cell deck add a false leakage. ngspice puts 1 pS across each
+       diode, 4 in ``ddnwpsub`` and 6 in ``dpwdnw``, whatever the area. At tt and at -40 C that
+       adds 14 to 26 pW, which takes NAND2 with both inputs low at ff -40 C from 0.99 to 1.04.
+       Without perimeter the ``ddnwpsub`` operating point fails to converge.
+     - high
+     - The junctions enter the cell deck as current sources, the cell's area times a density
+       simulated on one 10,000 um2 instance at each corner and bias.
+     - ``benches/leakage.sp``. ``tests/test_leakage.py`` holds the ``ddnwpsub`` density at ss
+       125 C within 15 % of the diode equation with the kit's parameters (0.80 pA/um2 by hand,
+       0.76 simulated), the density under 0.002 pA/um2 at 25 C, and the junction power of each
+       state equal to area times density.
+     - in place
+   * - 13
+     - The tap and FILL cannot leak less in standby. Their only leakage is the well junctions,
+       and reverse bias raises it. The tap at ss 125 C leaks 7.5 pW in run and 8.2 pW in standby.
+     - high
+     - None in the design. Their rows are judged like every cell's and stay open with the
+       reason, and the leakage note gives the junction density per um2.
+     - Rows ``leakage_tap`` and ``leakage_fill_x1``, 1.14 at ss 125 C (8.0 pW in run and 9.1 pW
+       in standby for the tap), listed in the pending list with their values.
+     - in place, rows open
+   * - 15
+     - A median of 0.5 at tt lies below the gate-current floor. Gate current is about half of
+       the run leakage in every state and does not change with bias, so each state stays at or
+       above about 0.68 against 0.74 measured.
+     - None that keeps the limit. The row is kept and judged, and after three recorded attempts
+       it may be marked out of reach.
+     - Row ``leakage_median``, 0.656 at tt. Attempts 1 to 3 in ``doc/attempts`` (a deeper bias at
+       tt only, 0.481, the deepest single point, 0.525 with NAND2 at 1.58 at ss, and longer
+       channels, 0.766).
+     - in place, row open (out of reach)
+   * - 16
+     - The fast leakage corners double the characterisation, about 2,000 transients instead
+       of 1,000 and about 30 minutes on 2 cores against 15.
+     - The fast corners at 125 C and -40 C are full library corners in both sets, and the
+       budget is 30 minutes on 2 cores.
+     - Eight Liberty files. The characteriser prints its time, which the CI log shows.
+     - in place

@@ -277,3 +277,29 @@ def test_kit_cells_follow_the_kit_netlist_and_a_missing_kit_fails(tmp_path):
     (tmp_path / "nokit").mkdir()
     with pytest.raises(leakage.LeakageError):
         leakage.kit_parts(tmp_path / "nokit")
+
+
+# ----------------------------------------------------------------------------
+# Kit cell beside the Olive cell
+# ----------------------------------------------------------------------------
+def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
+    result = subprocess.run(["signoff", "extract", "signoff/olive.toml", "sg13g2_inv_1"], cwd=rules.ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    parts = leakage.olive_parts([INV]) + [part for part in leakage.kit_parts() if part.name == "sg13g2_inv_1"]
+    areas = {INV: leakage.well_areas(built / f"{INV}.gds", INV)}
+    body = leakage.deck(parts, areas).splitlines()
+    includes = [f".include {extracted / (name + '.spice')}" for name in (INV, "sg13g2_inv_1")]
+    text = run(tmp_path, body[:1] + header(TYPICAL) + includes + body[1:])
+    items = leakage.instances(parts)
+    names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
+    names += [name for item in items for name in item.probes()]
+    found = leakage.rows(items, leakage.read_currents(text, names), 1.2, -0.3, 1.35)
+    pairs = {row.state: value for row, kit_row, value in leakage.kit_beside(found)}
+
+    # Same devices and no junction current at 25 C, so the two leak alike; A high leaks more
+    assert set(pairs) == {"A:0", "A:1"}
+    for value in pairs.values():
+        assert value == pytest.approx(1.0, abs=0.01)
+    kit_rows = {row.state: row.power for row in found if row.kit}
+    assert kit_rows["A:1"] > kit_rows["A:0"] > 0

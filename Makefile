@@ -45,6 +45,8 @@ signoff: lef lib benches block
 # leakage bench of the last signoff run.
 benches: gds
 	$(PYTHON) -m olive leakage deck --out build/benches/leakage.sp
+	$(PYTHON) -m olive leakage supplies-deck --out build/benches/supplies.sp
+	$(PYTHON) -m olive switch deck --out build/benches/bias_switch.sp
 
 leakage-table:
 	$(PYTHON) -m olive leakage table --runs build/signoff/olive/spec/leakage --out doc/leakage_table.rst

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from olive import (access, bias, characterise, draw, kitdrc, layers, leakage, lef, liberty, logic, merge, probe, rows,
-                   rules, spec, standin, taps, template, tracks, wells)
+                   rules, spec, standin, switch, taps, template, tracks, wells)
 
 VERILOG_CORNER = "run_typ_1p20V_25C"
 
@@ -228,8 +228,12 @@ def run_bias(args):
 def run_leakage(args):
     if args.action == "deck":
         leakage.write_deck(args.out or "build/benches/leakage.sp", gds_dir=args.gds)
+    elif args.action == "supplies-deck":
+        leakage.write_supplies_deck(args.out or "build/benches/supplies.sp", gds_dir=args.gds)
     elif args.action == "post":
         leakage.post(args.out)
+    elif args.action == "supplies-post":
+        leakage.supplies_post(args.out)
     else:
         print(leakage.write_table(args.runs, args.out or "doc/leakage_table.rst"))
     return 0
@@ -289,11 +293,25 @@ def main(argv=None):
     command.add_argument("--out", default="build/standin")
     command.add_argument("--timeout", type=float, default=600)
     command = commands.add_parser("leakage")
-    command.add_argument("action", choices=("deck", "post", "table"))
+    command.add_argument("action", choices=("deck", "post", "table", "supplies-deck", "supplies-post"))
     command.add_argument("--out")
     command.add_argument("--gds", default="build/gds")
     command.add_argument("--runs", default="build/signoff/olive/spec/leakage")
+    command = commands.add_parser("switch")
+    command.add_argument("action", choices=("deck", "post"))
+    command.add_argument("--out")
     args = parser.parse_args(argv)
+
+    if args.command == "switch":
+        try:
+            if args.action == "deck":
+                switch.write_deck(args.out or "build/benches/bias_switch.sp")
+            else:
+                switch.post(args.out)
+            return 0
+        except (switch.SwitchError, leakage.LeakageError, logic.LogicError, OSError) as error:
+            print(f"olive: {error}", file=sys.stderr)
+            return 1
 
     if args.command == "leakage":
         try:

@@ -240,16 +240,29 @@ def well_areas(gds, cell):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(parts, areas):
+LEAKAGE_BANNER = (
+    "Olive leakage of every cell and state in the run and standby sets",
+    "benches/leakage.sp  Leakage of every cell in both bias sets",
+    "python3 -m olive leakage deck",
+)
+SUPPLIES_BANNER = (
+    "Olive supply currents of the tap and FILL in the run and standby sets",
+    "benches/supplies.sp  Supply currents of the tap and FILL",
+    "python3 -m olive leakage supplies-deck",
+)
+
+
+def deck(parts, areas, banner=LEAKAGE_BANNER):
     """The bench deck; areas maps each Olive cell to its nBuLay and p-well area in um2."""
     side = f"{JUNCTION_SIDE_UM}u"
     gain = 1 / JUNCTION_AREA_UM2
+    title, heading, command = banner
     lines = [
-        "Olive leakage of every cell and state in the run and standby sets",
+        title,
         "* " + "=" * 76,
-        "* benches/leakage.sp  Leakage of every cell in both bias sets",
+        f"* {heading}",
         "* " + "=" * 76,
-        "* Written by make benches (python3 -m olive leakage deck) from the cell list,",
+        f"* Written by make benches ({command}) from the cell list,",
         "* the CDL and the drawn wells. Do not edit.",
         "",
         "* " + "-" * 76,
@@ -305,6 +318,23 @@ def write_deck(out, cells=None, gds_dir=ROOT / "build" / "gds", pdk_root=None):
     parts = olive_parts(cells)
     areas = {part.name: well_areas(Path(gds_dir) / f"{part.name}.gds", part.name) for part in parts}
     text = deck(parts + kit_parts(pdk_root), areas)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return text
+
+
+def supply_parts(cells=None):
+    """The cells with no signal pin, whose supplies may carry junction current only."""
+    parts = [part for part in olive_parts(cells or library_cells()) if not part.inputs and not part.output]
+    if not parts:
+        raise LeakageError("no cell without signal pins in the library")
+    return parts
+
+
+def write_supplies_deck(out, cells=None, gds_dir=ROOT / "build" / "gds"):
+    parts = supply_parts(cells)
+    areas = {part.name: well_areas(Path(gds_dir) / f"{part.name}.gds", part.name) for part in parts}
+    text = deck(parts, areas, SUPPLIES_BANNER)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text
@@ -610,3 +640,43 @@ def write_table(runs, out, day=None):
         lines += corner_table(found) + [""]
     Path(out).write_text("\n".join(lines))
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Supply currents of the tap and FILL
+# ----------------------------------------------------------------------------
+SUPPLY_LIMIT_PA = 1.0
+
+
+def supply_currents(items, currents):
+    """Largest current through any of the four supply pins, A, for each cell and set."""
+    found = []
+    for item in items:
+        pins = [pin for pin in SUPPLIES if pin in item.part.ports]
+        largest = max(abs(currents[f"i({item.source(pin)})"]) for pin in pins)
+        found.append((item.part.name, item.bias, largest))
+    return found
+
+
+def supplies_report(found, corner):
+    lines = [f"corner {corner}"]
+    for cell, bias, current in found:
+        lines.append(f"{cell:16s} {bias:8s} largest supply current {current * 1e12:.4f} pA")
+    lines += [f"not below {SUPPLY_LIMIT_PA:g} pA  {cell} {bias} {corner} {current * 1e12:.4f}"
+              for cell, bias, current in found if not current * 1e12 < SUPPLY_LIMIT_PA]
+    lines += [f"current_pa_{short(cell)} = {current * 1e12:.6g}" for cell, bias, current in found]
+    return lines
+
+
+def supplies_post(folder=None, cells=None, out=sys.stdout):
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise LeakageError(f"{log} is missing")
+    items = instances(supply_parts(cells))
+    names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
+    names += [name for item in items for name in item.probes()]
+    currents = read_currents(log.read_text(), names)
+    found = supply_currents(items, currents)
+    out.write("\n".join(supplies_report(found, os.environ.get("SIGNOFF_CORNER", folder.name))) + "\n")
+    return found

@@ -303,3 +303,57 @@ def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
         assert value == pytest.approx(1.0, abs=0.01)
     kit_rows = {row.state: row.power for row in found if row.kit}
     assert kit_rows["A:1"] > kit_rows["A:0"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Supply currents of the tap and FILL
+# ----------------------------------------------------------------------------
+def test_tap_supply_current_matches_the_diode_equation(built, tmp_path):
+    result = subprocess.run(["signoff", "extract", "signoff/olive.toml", "olive_tap"], cwd=rules.ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    parts = leakage.supply_parts(["olive_tap"])
+    areas = {"olive_tap": leakage.well_areas(built / "olive_tap.gds", "olive_tap")}
+    body = leakage.deck(parts, areas, leakage.SUPPLIES_BANNER).splitlines()
+    netlist = rules.ROOT / "build" / "extracted" / "olive_tap.spice"
+    text = run(tmp_path, body[:1] + header(SLOW_HOT) + [f".include {netlist}"] + body[1:])
+    items = leakage.instances(parts)
+    names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
+    names += [name for item in items for name in item.probes()]
+    found = {bias: current for cell, bias, current in leakage.supply_currents(items, leakage.read_currents(text, names))}
+
+    # The nBuLay junction under the whole tap carries nearly all of it, out of VNW
+    buried, _ = areas["olive_tap"]
+    hand = buried * buried_layer_density(1.08, 125)
+    assert found["run"] == pytest.approx(hand, rel=0.15)
+    assert found["standby"] >= found["run"] > 1e-12
+
+
+def test_supply_current_just_past_the_limit_is_listed():
+    past = leakage.supplies_report([("olive_tap", "run", 1.0001e-12)], "nokit_corner")
+    under = leakage.supplies_report([("olive_tap", "run", 0.9999e-12)], "nokit_corner")
+    assert any(line.startswith("not below 1 pA  olive_tap run") for line in past)
+    assert not any(line.startswith("not below") for line in under)
+
+
+def test_supply_currents_take_the_largest_pin_in_either_order():
+    part = leakage.Part("olive_nokit_tap", ("VDD", "VSS", "VNW", "VPW"), ())
+    [item] = [item for item in leakage.instances([part]) if item.bias == "run"]
+    for first, second in ((2e-12, -5e-12), (-5e-12, 2e-12)):
+        currents = {f"i({item.source('VDD')})": 0.0, f"i({item.source('VSS')})": 0.0,
+                    f"i({item.source('VNW')})": first, f"i({item.source('VPW')})": second}
+        [(_, _, largest)] = leakage.supply_currents([item], currents)
+        assert largest == pytest.approx(5e-12)
+
+
+def test_supplies_post_fails_on_a_garbled_log(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="run.log is missing"):
+        leakage.supplies_post(tmp_path, out=io.StringIO())
+    (tmp_path / "run.log").write_text((CASES / "garbled.log").read_text())
+    with pytest.raises(leakage.LeakageError, match="printed"):
+        leakage.supplies_post(tmp_path, out=io.StringIO())
+
+
+def test_committed_supplies_deck_is_rebuilt(built, tmp_path):
+    text = leakage.write_supplies_deck(tmp_path / "supplies.sp", gds_dir=built)
+    assert text == (rules.ROOT / "benches" / "supplies.sp").read_text()

@@ -245,8 +245,10 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
      - low
      - A driven output must stay within 10 % of its rail. A floating Z is held at each rail in
        turn and its current must stay below 1 nA.
-     - Bias-switch bench on ``olive_ebufn_x2`` with TE_B high.
-     - not written yet
+     - ``benches/bias_switch.sp`` with Z held at each rail while TE_B is high, rows
+       ``bias_switch_ebufn_x2_z_current`` and ``_z_ratio`` (finding 14), and the driven-output rows
+       ``bias_switch_*``.
+     - in place
    * - 10
      - The bounce bench measured A's input edge, not the legs. With an ideal 50 ps edge on A and
        a few fF on the cell's rails, the lead peak of both the split cell and the reference fell
@@ -367,11 +369,11 @@ updated when that part lands.
        drawn circuit's schematic gives 0.62 to 1.00 (VSS) and 0.62 to 0.97 (VDD), so both rows
        stay open at the slow corners
 
-7. Leakage and the fast corners
--------------------------------
+7. Leakage, disabled Z and the fast corners
+-------------------------------------------
 
-The findings of the review after the first cells on the leakage bench and the fast corners are
-listed below.
+The findings of the review after the first cells on the leakage bench, the disabled Z and the
+fast corners are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +407,19 @@ listed below.
      - Rows ``leakage_tap`` and ``leakage_fill_x1``, 1.14 at ss 125 C (8.0 pW in run and 9.1 pW
        in standby for the tap), listed in the pending list with their values.
      - in place, rows open
+   * - 14
+     - An absolute 1 nA on the disabled Z fails at fast 125 C on ordinary leakage. At ff 1.32 V
+       125 C the off output devices alone carry 15.6 nA (Z at VSS, run) and 5.4 nA (Z at VDD).
+     - high
+     - During the ramp, at most 1.5 times the larger static disabled current at the ramp's two
+       ends at every corner, and below 1 nA at every corner but fast 125 C.
+     - ``benches/bias_switch.sp``, rows ``bias_switch_ebufn_x2_z_ratio`` at every standby corner
+       and ``bias_switch_ebufn_x2_z_current`` at all but ``standby_fast_1p32V_125C``. In
+       ``signoff sim`` of 2026-12-23 the Z current at ff 125 C is 17.6 nA (Z at VSS) and 5.2 nA
+       (Z at VDD), 1.00 of the static current. At 25 C and -40 C the ratio reads 1.7 to 2.8,
+       because the ramp charges the Z node's junctions to the wells (C dV/dt, which halves with a
+       2 us ramp in ``tests/test_switch.py``) on top of static currents of 5 to 49 pA.
+     - in place, ratio row open at tt and ff -40 C
    * - 15
      - A median of 0.5 at tt lies below the gate-current floor. Gate current is about half of
        the run leakage in every state and does not change with bias, so each state stays at or

@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/olive.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all gds lef tracks access extract lib views signoff block checks standin bias test clean clean-cells rules-doc
+.PHONY: all gds lef tracks access extract lib views signoff block checks standin bias tables datasheets pictures \
+        test clean clean-cells rules-doc
 
 all: checks signoff
 
@@ -34,7 +35,7 @@ access:
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: lef lib block
+signoff: lef lib block tables
 	$(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -98,6 +99,30 @@ standin: block
 # ----------------------------------------------------------------------------
 bias: extract
 	$(PYTHON) -m olive bias
+
+# ----------------------------------------------------------------------------
+# Datasheets
+# ----------------------------------------------------------------------------
+# make tables writes build/datasheets from the committed Liberty, LEF and
+# sign-off values, which the rebuilt check compares with doc/cells/tables.
+# make datasheets first takes the values of the last signoff run, and the
+# date of that run into doc/cells/values.run, which the tables name.
+VALUES  := build/signoff/olive/spec/values.csv
+
+tables:
+	$(PYTHON) -m olive datasheet
+
+datasheets:
+	@test -f $(VALUES) || { echo "make datasheets: $(VALUES) is missing, run signoff run $(CONFIG) first" >&2; exit 1; }
+	cp $(VALUES) doc/cells/values.csv
+	{ echo "# Written by make datasheets, the run that wrote doc/cells/values.csv"; \
+	  echo "signoff run $(CONFIG) of $$(date -r $(VALUES) +%Y-%m-%d)"; } > doc/cells/values.run
+	$(MAKE) tables PYTHON=$(PYTHON)
+	mkdir -p doc/cells/tables
+	cp build/datasheets/*.rst doc/cells/tables/
+
+pictures: gds
+	$(PYTHON) -m olive pictures
 
 # ----------------------------------------------------------------------------
 # Rule table probe

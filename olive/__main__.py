@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from olive import (access, bias, characterise, draw, kitdrc, lef, liberty, logic, merge, probe, rows, rules, spec,
-                   standin, taps, template, tracks, wells)
+from olive import (access, bias, characterise, datasheet, draw, kitdrc, lef, liberty, logic, merge, pictures, probe,
+                   rows, rules, spec, standin, taps, template, tracks, wells)
 
 VERILOG_CORNER = "run_typ_1p20V_25C"
 
@@ -63,6 +63,20 @@ def run_characterise(args):
             print(path)
     print(f"characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
           f"in {time.time() - start:.0f} s")
+    return 0
+
+
+def run_datasheet(args):
+    cells = args.cells or characterise.library_cells(args.config)
+    for path in datasheet.write(cells, args.lib, args.lef, args.config, args.values, args.out):
+        print(path)
+    return 0
+
+
+def run_pictures(args):
+    cells = args.cells or characterise.library_cells()
+    for path, size in pictures.render_all(cells, args.gds, args.out):
+        print(f"{path}  {size} bytes")
     return 0
 
 
@@ -268,6 +282,17 @@ def main(argv=None):
     command = commands.add_parser("wells")
     command.add_argument("layouts", nargs="+", metavar="gds")
     command.add_argument("--top")
+    command = commands.add_parser("datasheet")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--lib", default=str(datasheet.LIB))
+    command.add_argument("--lef", default=str(datasheet.LEF))
+    command.add_argument("--config", default=str(datasheet.CONFIG))
+    command.add_argument("--values", default=str(datasheet.VALUES))
+    command.add_argument("--out", default=str(datasheet.OUT))
+    command = commands.add_parser("pictures")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--gds", default="build/gds")
+    command.add_argument("--out", default=str(pictures.FOLDER))
     command = commands.add_parser("standin")
     command.add_argument("targets", nargs="*", metavar="block|CELL")
     command.add_argument("--block", default="build/block")
@@ -284,6 +309,12 @@ def main(argv=None):
         try:
             return run_characterise(args)
         except (characterise.CharacteriseError, liberty.LibertyError, logic.LogicError) as error:
+            print(f"olive: {error}", file=sys.stderr)
+            return 1
+    if args.command in ("datasheet", "pictures"):
+        try:
+            return run_datasheet(args) if args.command == "datasheet" else run_pictures(args)
+        except (datasheet.DatasheetError, pictures.PictureError, characterise.CharacteriseError) as error:
             print(f"olive: {error}", file=sys.stderr)
             return 1
 

@@ -52,15 +52,20 @@ def compare(cell, lef_text, kit_text, lef_source="lef", kit_source="kit LEF"):
     return area, kit_area, area / kit_area, limit(cell)
 
 
-def measure(lef_dir="lef", pdk_root=None):
-    """Area, kit area, ratio and limit of every drawn cell with a kit counterpart."""
+def kit_lef_path(pdk_root=None):
     try:
         kit = rules.kit_root(pdk_root)
     except rules.RuleError as error:
         raise AreaError(str(error)) from None
-    kit_lef = kit / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    if not kit_lef.is_file():
-        raise AreaError(f"the kit's cell LEF {kit_lef} is missing")
+    path = kit / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    if not path.is_file():
+        raise AreaError(f"the kit's cell LEF {path} is missing")
+    return path
+
+
+def measure(lef_dir="lef", pdk_root=None):
+    """Area, kit area, ratio and limit of every drawn cell with a kit counterpart."""
+    kit_lef = kit_lef_path(pdk_root)
     kit_text = kit_lef.read_text()
     results = {}
     for cell in KIT_CELLS:

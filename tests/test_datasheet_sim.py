@@ -1,0 +1,66 @@
+# ============================================================================
+# tests/test_datasheet_sim.py  Standby delay penalty against ngspice
+# ============================================================================
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from olive import characterise, datasheet, kit, rules
+
+CASES = rules.ROOT / "tests" / "cases" / "datasheet"
+CELL = "olive_inv_x1"
+LOAD = 0.0648
+TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    steps = [[sys.executable, "-m", "olive", "gds", CELL], ["signoff", "extract", "signoff/olive.toml", CELL]]
+    for step in steps:
+        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return rules.ROOT / "build" / "extracted" / f"{CELL}.spice"
+
+
+def hand_delays(netlist, corner, folder):
+    """Rise and fall delay of the extracted INV X1 in one bias set, in ns."""
+    text, ports = characterise.subcircuit(netlist.read_text(), CELL, netlist)
+    assert ports == ["A", "Y", "VDD", "VSS", "VNW", "VPW"]
+    root = kit.ngspice_models()
+    values = {"MODELS": root / "models", "PROCESS": corner.process, "TEMP": f"{corner.temp:g}",
+              "VDD": f"{corner.vdd:g}", "VPW": f"{corner.vpw:g}", "VNW": f"{corner.vnw:g}",
+              "HALF": f"{corner.vdd / 2:g}"}
+    deck = (CASES / "inv_x1_penalty.sp").read_text()
+    for name, value in values.items():
+        deck = deck.replace(f"@{name}@", str(value))
+    assert not re.search(r"@[A-Z]+@", deck)
+    printed = kit.run_deck(folder, deck, root, {"cell.spice": text})
+    found = dict(re.findall(r"^(\w+_delay) = (\S+)$", printed, re.M))
+    assert set(found) == {"rise_delay", "fall_delay"}, printed
+    return {edge: float(found[f"{edge}_delay"]) * 1e9 for edge in ("rise", "fall")}
+
+
+def test_standby_penalty_matches_ngspice(extracted, tmp_path):
+    found = datasheet.libraries()
+    typical = datasheet.typical(found)
+    run, standby = found[typical]["run"], found[typical]["standby"]
+    corners = {corner.name.split("_", 1)[0]: corner
+               for corner in characterise.load_corners(names=[f"run_{typical}", f"standby_{typical}"])}
+    hand = {name: hand_delays(extracted, corner, tmp_path / name) for name, corner in corners.items()}
+
+    sheet = {edge: datasheet.penalty(run, standby, CELL, "Y", "A", edge, LOAD) for edge in ("rise", "fall")}
+    # The point must tell the edges apart and show a penalty well clear of none
+    assert abs(sheet["rise"] - sheet["fall"]) > 2 * TOLERANCE
+    assert min(sheet.values()) - 1 > 2 * TOLERANCE
+
+    for edge in ("rise", "fall"):
+        column = datasheet.LOADS.index(LOAD)
+        liberty = [figures["delay"][column] for pin, related, _, arc_edge, figures in
+                   datasheet.arcs(datasheet.cell_group(run, CELL), run) if arc_edge == edge]
+        assert hand["run"][edge] == pytest.approx(liberty[0], rel=0.02), edge
+        assert hand["standby"][edge] / hand["run"][edge] == pytest.approx(sheet[edge], abs=TOLERANCE), edge

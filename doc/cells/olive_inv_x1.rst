@@ -1,0 +1,61 @@
+.. ==========================================================================
+   doc/cells/olive_inv_x1.rst  INV X1 datasheet
+   ==========================================================================
+
+INV X1 datasheet
+================
+
+``olive_inv_x1`` is the inverter of drive 1. It holds one NMOS of 0.74 um in the isolated p-well
+and one PMOS of 1.12 um in the n-well, both 0.13 um long. The NMOS body is VPW and the PMOS body
+is VNW, and both devices take the standby bias.
+
+1. Function
+-----------
+
+The output is the complement of the input, as listed below.
+
+=====  =====
+A      Y
+=====  =====
+0      1
+1      0
+=====  =====
+
+2. Pins and size
+----------------
+
+The cell is 3 sites wide and one row tall. A and Y are Metal1 pins, each with room for a Via1
+on a Metal2 track in all four orientations (Olive row template, section 6). VDD and VSS are the
+Metal1 rails at the row edges, and VPW and VNW are the Metal2 bias rails that run along the
+whole row. The cell holds no tie, and its wells are biased by the taps of the row.
+
+3. Layout
+---------
+
+The picture below shows the cell in orientation N, in the colours given in Olive cell pictures,
+section 1.
+
+.. image:: pictures/olive_inv_x1.png
+
+The VPW rail runs below the NMOS and the VNW rail across the PMOS. The gate contact of A lies
+between the bands, and the Y strap joins both drains.
+
+4. Characteristics
+------------------
+
+The tables of this section are written by ``make tables`` from the committed Liberty and LEF and
+from the sign-off values that ``make datasheets`` copies from the last sign-off run. They give
+the size beside ``sg13g2_inv_1``, the pins with their capacitance, the delay and output
+transition of the arc at the typical corner, the standby delay penalty, the leakage of each
+input state in both bias sets at each corner, and the sign-off rows that name the cell. The
+measurements behind the Liberty figures are defined in Olive characterisation, section 2.
+
+.. include:: tables/olive_inv_x1.rst
+
+The standby delay penalty is not simulated by the sign-off. ``tests/test_datasheet_sim.py``
+compares it, at one slew and load of the typical corner, with a separate ngspice run of the
+extracted cell in both bias sets.
+
+The Liberty leakage is that of the extracted devices. The well junctions (p-well to nBuLay and
+nBuLay to substrate) are not in the extracted netlist and therefore not in the Liberty. Their
+current densities are given in Olive leakage.

@@ -1,0 +1,73 @@
+.. ==========================================================================
+   doc/cells/olive_tap.rst  Bias tap datasheet
+   ==========================================================================
+
+Tap datasheet
+=============
+
+``olive_tap`` ties both wells of a row to their bias rails and closes the isolation ring around
+the p-well. It holds no device. The other row cells hold no tie, and a row needs taps at the
+pitch of section 3.
+
+1. Ties
+-------
+
+The tap ties the wells as listed below, for orientation N.
+
+=======  ==============================================================================
+Net      Tie
+=======  ==============================================================================
+VPW      p+ tie with one contact at the foot of the NMOS band, on the right of the
+         NWell bar, strapped on Metal1 to a Via1 on the VPW rail
+VNW      n+ tie with one contact in the PMOS NWell under the VNW rail, with its Via1
+         on the rail. The full-height NWell bar joins the PMOS NWell to the isolation
+         strip and to the nBuLay under the whole cell. The isolation strip, the
+         bars and nBuLay thus sit at VNW
+=======  ==============================================================================
+
+The bar closes the p-well segment on the left of the tap, and the p+ tie biases the segment on
+its right. The tap is therefore asymmetric, and its placement in a row matters. The derivation of
+the bar, the tie and the tap width from the rules is in Olive row template, section 4.
+
+2. Pins and size
+----------------
+
+The cell is 4 sites wide and one row tall. Its only pins are VDD and VSS, the Metal1 rails at
+the row edges, and VPW and VNW, the Metal2 bias rails that run along the whole row.
+
+3. Placement
+------------
+
+Along a row, taps must stand at most 42 sites (20.16 um) apart from origin to origin, which keeps
+each NMOS within LU.b of the p+ tie of its segment. A row starts with a tap in the orientation
+of the row (N or FS) and ends with a mirrored tap (FN in an N row, S in an FS row), whose bar
+closes the last segment. ``python3 -m olive taps`` places the taps of a row by this rule, and the
+same command with ``--check`` judges the taps of a finished block. The ring and the tie distance
+are judged on the layout by the checks of Olive well checks.
+
+4. Layout
+---------
+
+The picture below shows the tap in orientation N, in the colours given in Olive cell pictures,
+section 1.
+
+.. image:: pictures/olive_tap.png
+
+The NWell bar runs over the full height between the upper NWell and the isolation strip. The n+
+tie sits in the bar under the VNW rail, and the p+ tie sits to the right of the bar, above the
+VPW rail.
+
+5. Characteristics
+------------------
+
+The tables of this section are written by ``make tables`` from the committed Liberty and LEF and
+from the sign-off values that ``make datasheets`` copies from the last sign-off run. They give
+the size and the pins, and the rows of the sign-off specification that name the tap.
+
+.. include:: tables/olive_tap.rst
+
+The Liberty gives the tap no leakage state, and its leakage is zero in both sets, because its
+extracted netlist holds capacitors only. The well junctions (p-well to nBuLay and nBuLay to
+substrate) that the tap biases are not in the extracted netlist. Their current densities are
+given in Olive leakage. The bench for the current between VDD, VSS, VPW and VNW in the tap and
+the fill is not built yet and stands in the pending list.

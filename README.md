@@ -11,7 +11,7 @@ The two commands below run on a fresh machine from the repository root, after `.
 | `make`      | builds every cell's GDS and LEF, runs `make checks` and then `signoff run signoff/olive.toml` |
 | `make test` | runs the project's tests (pytest)                                                             |
 
-Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell), `make lib` (characterisation of the extracted cells into `build/lib` and `build/verilog`), `make views` (copies those over the committed Liberty and Verilog) and `make signoff`. `make lib JOBS=2` limits the number of ngspice runs at a time, which otherwise is the number of cores the process may use. `make bias` runs the well-bias study on the extracted netlists and rewrites `doc/bias_table.rst`. `make block` synthesises, places and routes the output port of section 6 in `build/block` and prints its figures. `make tracks` writes the OpenROAD routing tracks of the row template to `block/tracks.tcl`, and `make access` checks that every signal pin of the committed LEF takes a Via1 on a Metal2 track in each orientation. `make checks` rebuilds the block and runs the well checks of section 7 on it and on the tapped rows. `make standin` runs the kit's `run_lvs.py` on the routed block and on a tapped N and FS row of every row cell, each given a p+ substrate tie on a net of its own (VSUB), and fails where VPW is joined to the substrate; `make checks` runs it after the well checks.
+Other targets follow the flow: `make gds`, `make lef`, `make extract` (`signoff extract` of every cell), `make lib` (characterisation of the extracted cells into `build/lib` and `build/verilog`), `make views` (copies those over the committed Liberty and Verilog) and `make signoff`. `make lib JOBS=2` limits the number of ngspice runs at a time, which otherwise is the number of cores the process may use. `make bias` runs the well-bias study on the extracted netlists and rewrites `doc/bias_table.rst`. `make block` synthesises, places and routes the output port of section 6 in `build/block` and prints its figures. `make tracks` writes the OpenROAD routing tracks of the row template to `block/tracks.tcl`, and `make access` checks that every signal pin of the committed LEF takes a Via1 on a Metal2 track in each orientation. `make checks` rebuilds the block and runs the well checks of section 7 on it and on the tapped rows. `make standin` runs the kit's `run_lvs.py` on the routed block and on a tapped N and FS row of every row cell, each given a p+ substrate tie on a net of its own (VSUB), and fails where VPW is joined to the substrate; `make checks` runs it after the well checks. `make pictures` renders each cell's GDS into `doc/cells/pictures`. `make tables` writes the datasheet tables of each cell into `build/datasheets` from the committed Liberty, LEF and sign-off values, and `make datasheets` first copies the values of the last `signoff run` into `doc/cells/values.csv` and then copies the tables into `doc/cells/tables`.
 
 ## 2. Sign-off
 
@@ -33,7 +33,7 @@ The flow uses the tools that the machine provides: KLayout 0.30 with its Python 
 | `lib/`    | committed Liberty of the run and standby sets, written by `make lib`, and the cell functions |
 | `verilog/`| committed Verilog models, written by `make lib`                  |
 | `signoff/`| sign-off configuration and the pending list                      |
-| `doc/`    | template and characterisation datasheets, design-review table and well bias note |
+| `doc/`    | template and characterisation datasheets, design-review table and well bias note, cell datasheets in `doc/cells/` |
 | `tests/`  | pytest, with `tests/cases/` for inputs written here              |
 | `build/`  | everything generated and not committed                          |
 

@@ -2,8 +2,8 @@
    doc/leakage_table.rst  Leakage of every cell and state
    ==========================================================================
 
-.. Written by python3 -m olive leakage table from the leakage bench of signoff run
-   signoff/olive.toml (build/signoff/olive.sim.leakage/spec/leakage) on 2026-12-23. Do not edit.
+.. Written by python3 -m olive leakage table from the leakage bench's runs in
+   build/signoff/olive/spec/leakage on 2026-12-23. Do not edit.
 
 fast_1p32V_125C
 ~~~~~~~~~~~~~~~

@@ -35,7 +35,7 @@ The rows are judged at the four standby corners, since the ramp of a run corner 
 The 1 nA row leaves out ``standby_fast_1p32V_125C``, where the off output devices carry several
 nA in a static state.
 
-The results below come from ``signoff sim signoff/olive.toml bias_switch`` on 2026-12-23. Every
+The results below come from ``signoff run signoff/olive.toml`` (``make all``) of 2026-12-23. Every
 driven output stays within 0.0001 of VDD of its rail. The Z current, in pA, with its static
 value in parentheses, is listed below for A low. A high gives the same figures within 0.2 %.
 
@@ -64,8 +64,7 @@ entered as in the leakage bench, current sources of area times a density simulat
 10,000 um2 instance (see Olive leakage, section 1), and prints the largest current through any
 of the four pins (``supplies_tap`` and ``supplies_fill_x1``, limit 1 pA, every corner).
 
-The results below come from ``signoff sim signoff/olive.toml supplies`` on 2026-12-23, the larger
-of the two sets in pA.
+The results below come from the same run, the larger of the two sets in pA.
 
 =========================  ==========  ==========
 Corner                     Tap         FILL X1

@@ -436,4 +436,6 @@ fast corners are listed below.
      - The fast corners at 125 C and -40 C are full library corners in both sets, and the
        budget is 30 minutes on 2 cores.
      - Eight Liberty files. The characteriser prints its time, which the CI log shows.
+       ``taskset -c 0,1 python3 -m olive characterise --jobs 2`` took 16 min 38 s on 2026-12-23
+       for five cells at eight corners.
      - in place

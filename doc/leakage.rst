@@ -76,8 +76,8 @@ writes the table of section 4.
 3. Results
 ----------
 
-The results below come from ``signoff sim signoff/olive.toml leakage`` on 2026-12-23 at every
-corner, on the extracted cells.
+The results below come from ``signoff run signoff/olive.toml`` (``make all``) of 2026-12-23 at
+every corner, on the extracted cells.
 
 =========================  ========  =========================================  ==============
 Corner                     Median    Largest logic-cell ratio                   Tap, FILL

@@ -309,9 +309,9 @@ def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
 # Supply currents of the tap and FILL
 # ----------------------------------------------------------------------------
 def test_tap_supply_current_matches_the_diode_equation(built, tmp_path):
-    result = subprocess.run(["signoff", "extract", "signoff/olive.toml", "olive_tap"], cwd=rules.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    for step in ([sys.executable, "-m", "olive", "gds", "olive_tap"], ["signoff", "extract", "signoff/olive.toml", "olive_tap"]):
+        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
     parts = leakage.supply_parts(["olive_tap"])
     areas = {"olive_tap": leakage.well_areas(built / "olive_tap.gds", "olive_tap")}
     body = leakage.deck(parts, areas, leakage.SUPPLIES_BANNER).splitlines()

@@ -239,7 +239,13 @@ def run_bias(args):
     print(note)
 
 
-def run_leakage(args):
+def run_bench(args):
+    if args.command == "switch":
+        if args.action == "deck":
+            switch.write_deck(args.out or "build/benches/bias_switch.sp")
+        else:
+            switch.post(args.out)
+        return 0
     if args.action == "deck":
         leakage.write_deck(args.out or "build/benches/leakage.sp", gds_dir=args.gds)
     elif args.action == "supplies-deck":
@@ -327,21 +333,10 @@ def main(argv=None):
     command.add_argument("--out")
     args = parser.parse_args(argv)
 
-    if args.command == "switch":
+    if args.command in ("leakage", "switch"):
         try:
-            if args.action == "deck":
-                switch.write_deck(args.out or "build/benches/bias_switch.sp")
-            else:
-                switch.post(args.out)
-            return 0
-        except (switch.SwitchError, leakage.LeakageError, logic.LogicError, OSError) as error:
-            print(f"olive: {error}", file=sys.stderr)
-            return 1
-
-    if args.command == "leakage":
-        try:
-            return run_leakage(args)
-        except (leakage.LeakageError, logic.LogicError, layers.LayerError, OSError) as error:
+            return run_bench(args)
+        except (leakage.LeakageError, switch.SwitchError, logic.LogicError, layers.LayerError, OSError) as error:
             print(f"olive: {error}", file=sys.stderr)
             return 1
 

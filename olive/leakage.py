@@ -343,12 +343,15 @@ def write_supplies_deck(out, cells=None, gds_dir=ROOT / "build" / "gds"):
 # ----------------------------------------------------------------------------
 # Reading a run
 # ----------------------------------------------------------------------------
-def read_currents(text, names):
-    """Every printed current, each exactly once and finite; anything else fails."""
+CURRENT = re.compile(r"\s*(i\([^)]+\))\s+=\s+(\S+)\s*$", re.I)
+
+
+def read_printed(text, names, pattern=CURRENT):
+    """Every printed value, each exactly once and finite; anything else fails."""
     wanted = set(names)
     found = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"\s*(i\([^)]+\))\s+=\s+(\S+)\s*", line, re.I)
+        match = pattern.match(line)
         if not match:
             continue
         name = match.group(1).lower()
@@ -549,7 +552,7 @@ def post(folder=None, cells=None, pdk_root=None, out=sys.stdout):
     items = instances(parts)
     names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
     names += [name for item in items for name in item.probes()]
-    currents = read_currents(log.read_text(), names)
+    currents = read_printed(log.read_text(), names)
     found = rows(items, currents, vdd, vpw, vnw)
     lines = report(found, corner, vdd, vpw, vnw, densities(currents))
     with open(folder / "leakage.csv", "w", newline="") as handle:
@@ -676,7 +679,7 @@ def supplies_post(folder=None, cells=None, out=sys.stdout):
     items = instances(supply_parts(cells))
     names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
     names += [name for item in items for name in item.probes()]
-    currents = read_currents(log.read_text(), names)
+    currents = read_printed(log.read_text(), names)
     found = supply_currents(items, currents)
     out.write("\n".join(supplies_report(found, os.environ.get("SIGNOFF_CORNER", folder.name))) + "\n")
     return found

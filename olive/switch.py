@@ -1,7 +1,6 @@
 # ============================================================================
 # olive/switch.py  Bias-switch bench of every logic cell
 # ============================================================================
-import math
 import os
 import re
 import sys
@@ -134,29 +133,15 @@ def write_deck(out, cells=None):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+MEASURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)")
+
+
 def read_measures(text, names):
     """Every measure, exactly once and finite; a failed or missing measure fails."""
-    wanted = set(names)
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SwitchError(f"ngspice printed {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise SwitchError(f"ngspice printed {line.strip()!r}")
-        if name in found:
-            raise SwitchError(f"ngspice printed {name} twice")
-        found[name] = value
-    missing = sorted(wanted - set(found))
-    if missing:
-        shown = ", ".join(missing[:4]) + (" and more" if len(missing) > 4 else "")
-        raise SwitchError(f"ngspice gave no {shown} ({len(missing)} missing)")
-    return found
+    try:
+        return leakage.read_printed(text, names, MEASURE)
+    except leakage.LeakageError as error:
+        raise SwitchError(str(error)) from None
 
 
 @dataclass(frozen=True)

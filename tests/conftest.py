@@ -1,6 +1,10 @@
 # ============================================================================
 # tests/conftest.py  Shared rule table, template and cell GDS fixtures
 # ============================================================================
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from olive import draw, rules, spec, template
@@ -22,3 +26,17 @@ def built(tmp_path_factory, rules, template):
     for name in spec.drawn():
         draw.build(spec.CELLS / f"{name}.toml", folder, rules, template)
     return folder
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """Every drawn cell and the kit's sg13g2_inv_1 as signoff extract writes them."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    cells = spec.drawn()
+    steps = [[sys.executable, "-m", "olive", "gds", *cells],
+             ["signoff", "extract", "signoff/olive.toml", *cells, "sg13g2_inv_1"]]
+    for step in steps:
+        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return rules.ROOT / "build" / "extracted"

@@ -1,10 +1,6 @@
 # ============================================================================
 # tests/test_bias.py  Bias study against lone devices, limits and inputs
 # ============================================================================
-import shutil
-import subprocess
-import sys
-
 import pytest
 
 from olive import bias, kit, rules
@@ -19,18 +15,6 @@ WORKING = bias.Point(300, 100)
 # is kept.
 NMOS = "w=0.74u l=0.13u ad=0.2516p pd=2.16u as=0.2516p ps=2.16u pre_layout=0"
 PMOS = "w=1.12u l=0.13u ad=0.3808p pd=2.92u as=0.3808p ps=2.92u pre_layout=0"
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    steps = [[sys.executable, "-m", "olive", "gds", INV.name],
-             ["signoff", "extract", "signoff/olive.toml", INV.name]]
-    for step in steps:
-        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return rules.ROOT / "build" / "extracted"
 
 
 def run_cell(extracted, folder, corner, point):

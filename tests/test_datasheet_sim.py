@@ -2,9 +2,6 @@
 # tests/test_datasheet_sim.py  Standby delay penalty against ngspice
 # ============================================================================
 import re
-import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -14,17 +11,6 @@ CASES = rules.ROOT / "tests" / "cases" / "datasheet"
 CELL = "olive_inv_x1"
 LOAD = 0.0648
 TOLERANCE = 0.01
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    steps = [[sys.executable, "-m", "olive", "gds", CELL], ["signoff", "extract", "signoff/olive.toml", CELL]]
-    for step in steps:
-        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return rules.ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 
 def hand_delays(netlist, corner, folder):
@@ -51,7 +37,7 @@ def test_standby_penalty_matches_ngspice(extracted, tmp_path):
     run, standby = found[typical]["run"], found[typical]["standby"]
     corners = {corner.name.split("_", 1)[0]: corner
                for corner in characterise.load_corners(names=[f"run_{typical}", f"standby_{typical}"])}
-    hand = {name: hand_delays(extracted, corner, tmp_path / name) for name, corner in corners.items()}
+    hand = {name: hand_delays(extracted / f"{CELL}.spice", corner, tmp_path / name) for name, corner in corners.items()}
 
     sheet = {edge: datasheet.penalty(run, standby, CELL, "Y", "A", edge, LOAD) for edge in ("rise", "fall")}
     # The point must tell the edges apart and show a penalty well clear of none

@@ -3,7 +3,6 @@
 # ============================================================================
 import io
 import math
-import shutil
 import subprocess
 import sys
 
@@ -20,18 +19,6 @@ PMOS = "w=1.12u l=0.13u ad=0.3808p pd=2.92u as=0.3808p ps=2.92u pre_layout=0"
 
 SLOW_HOT = dict(process="ss", temp=125, vdd=1.08, vpw=-0.30, vnw=1.23)
 TYPICAL = dict(process="tt", temp=25, vdd=1.20, vpw=-0.30, vnw=1.35)
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    steps = [[sys.executable, "-m", "olive", "gds", INV],
-             ["signoff", "extract", "signoff/olive.toml", INV]]
-    for step in steps:
-        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return rules.ROOT / "build" / "extracted"
 
 
 def header(corner):
@@ -54,7 +41,7 @@ def bench_rows(extracted, built, folder, corner):
     items = leakage.instances(parts)
     names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
     names += [name for item in items for name in item.probes()]
-    currents = leakage.read_currents(text, names)
+    currents = leakage.read_printed(text, names)
     found = leakage.rows(items, currents, corner["vdd"], corner["vpw"], corner["vnw"])
     return {(row.bias, row.state): row for row in found}, leakage.densities(currents), areas[INV], found
 
@@ -73,7 +60,7 @@ def lone_inverter_low(folder, corner, vpw, vnw):
              ".control", "op"]
     names = ["i(vnd)", "i(vnb)", "i(vpd)", "i(vps)", "i(vpb)"]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
-    values = leakage.read_currents(run(folder, lines), names)
+    values = leakage.read_printed(run(folder, lines), names)
     into = {name[2:-1]: -value for name, value in values.items()}
     return vdd * into["vnd"] + vpw * into["vnb"] + vdd * (into["vpd"] + into["vps"]) + vnw * into["vpb"]
 
@@ -200,15 +187,15 @@ def test_run_leakage_that_is_not_positive_fails():
 # ----------------------------------------------------------------------------
 def test_currents_missing_garbled_or_twice_fail():
     good = "i(va) = 1.0e-12\ni(vb) = -2.0e-12\n"
-    assert leakage.read_currents(good, ["i(va)", "i(vb)"]) == {"i(va)": 1e-12, "i(vb)": -2e-12}
+    assert leakage.read_printed(good, ["i(va)", "i(vb)"]) == {"i(va)": 1e-12, "i(vb)": -2e-12}
     with pytest.raises(leakage.LeakageError, match="printed no i\\(vb\\)"):
-        leakage.read_currents("i(va) = 1.0e-12\n", ["i(va)", "i(vb)"])
+        leakage.read_printed("i(va) = 1.0e-12\n", ["i(va)", "i(vb)"])
     with pytest.raises(leakage.LeakageError, match="printed"):
-        leakage.read_currents("i(va) = 1.0e-1x2\ni(vb) = 0\n", ["i(va)", "i(vb)"])
+        leakage.read_printed("i(va) = 1.0e-1x2\ni(vb) = 0\n", ["i(va)", "i(vb)"])
     with pytest.raises(leakage.LeakageError, match="printed"):
-        leakage.read_currents("i(va) = nan\ni(vb) = 0\n", ["i(va)", "i(vb)"])
+        leakage.read_printed("i(va) = nan\ni(vb) = 0\n", ["i(va)", "i(vb)"])
     with pytest.raises(leakage.LeakageError, match="twice"):
-        leakage.read_currents(good + "i(va) = 1.0e-12\n", ["i(va)", "i(vb)"])
+        leakage.read_printed(good + "i(va) = 1.0e-12\n", ["i(va)", "i(vb)"])
 
 
 def test_post_fails_without_its_log_or_bias(tmp_path, monkeypatch):
@@ -283,9 +270,6 @@ def test_kit_cells_follow_the_kit_netlist_and_a_missing_kit_fails(tmp_path):
 # Kit cell beside the Olive cell
 # ----------------------------------------------------------------------------
 def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
-    result = subprocess.run(["signoff", "extract", "signoff/olive.toml", "sg13g2_inv_1"], cwd=rules.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
     parts = leakage.olive_parts([INV]) + [part for part in leakage.kit_parts() if part.name == "sg13g2_inv_1"]
     areas = {INV: leakage.well_areas(built / f"{INV}.gds", INV)}
     body = leakage.deck(parts, areas).splitlines()
@@ -294,7 +278,7 @@ def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
     items = leakage.instances(parts)
     names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
     names += [name for item in items for name in item.probes()]
-    found = leakage.rows(items, leakage.read_currents(text, names), 1.2, -0.3, 1.35)
+    found = leakage.rows(items, leakage.read_printed(text, names), 1.2, -0.3, 1.35)
     pairs = {row.state: value for row, kit_row, value in leakage.kit_beside(found)}
 
     # Same devices and no junction current at 25 C, so the two leak alike; A high leaks more
@@ -308,19 +292,16 @@ def test_inverter_beside_the_kit_inverter(extracted, built, tmp_path):
 # ----------------------------------------------------------------------------
 # Supply currents of the tap and FILL
 # ----------------------------------------------------------------------------
-def test_tap_supply_current_matches_the_diode_equation(built, tmp_path):
-    for step in ([sys.executable, "-m", "olive", "gds", "olive_tap"], ["signoff", "extract", "signoff/olive.toml", "olive_tap"]):
-        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
+def test_tap_supply_current_matches_the_diode_equation(extracted, built, tmp_path):
     parts = leakage.supply_parts(["olive_tap"])
     areas = {"olive_tap": leakage.well_areas(built / "olive_tap.gds", "olive_tap")}
     body = leakage.deck(parts, areas, leakage.SUPPLIES_BANNER).splitlines()
-    netlist = rules.ROOT / "build" / "extracted" / "olive_tap.spice"
+    netlist = extracted / "olive_tap.spice"
     text = run(tmp_path, body[:1] + header(SLOW_HOT) + [f".include {netlist}"] + body[1:])
     items = leakage.instances(parts)
     names = ["i(vjn_run)", "i(vjn_standby)", "i(vjpn_run)", "i(vjpn_standby)"]
     names += [name for item in items for name in item.probes()]
-    found = {bias: current for cell, bias, current in leakage.supply_currents(items, leakage.read_currents(text, names))}
+    found = {bias: current for cell, bias, current in leakage.supply_currents(items, leakage.read_printed(text, names))}
 
     # The nBuLay junction under the whole tap carries nearly all of it, out of VNW
     buried, _ = areas["olive_tap"]

@@ -2,9 +2,6 @@
 # tests/test_switch.py  Bias-switch bench against DC runs and limits
 # ============================================================================
 import io
-import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -13,18 +10,6 @@ from olive import kit, leakage, rules, switch
 CASES = rules.ROOT / "tests" / "cases" / "switch"
 EBUFN = "olive_ebufn_x2"
 TYPICAL = dict(process="tt", temp=25, vdd=1.20, vpw=-0.30, vnw=1.35)
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    steps = [[sys.executable, "-m", "olive", "gds", EBUFN],
-             ["signoff", "extract", "signoff/olive.toml", EBUFN]]
-    for step in steps:
-        result = subprocess.run(step, cwd=rules.ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    return rules.ROOT / "build" / "extracted"
 
 
 def header(corner):
@@ -54,7 +39,7 @@ def disabled_current(extracted, folder, vpw, vnw):
              "vdd vdd 0 1.2", f"vpw vpw 0 {vpw}", f"vnw vnw 0 {vnw}", "vz z 0 0",
              ".control", "op", "print i(vz)", ".endc", ".end"]
     text = kit.run_deck(folder, "\n".join(lines) + "\n", kit.ngspice_models())
-    return leakage.read_currents(text, ["i(vz)"])["i(vz)"]
+    return leakage.read_printed(text, ["i(vz)"])["i(vz)"]
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +114,7 @@ def test_failed_missing_garbled_or_twice_measures_fail():
     names = ["vlow_inv_x1_s0", "vhigh_inv_x1_s0"]
     good = "vlow_inv_x1_s0      =  1.2e+00 at=  1e-06\nvhigh_inv_x1_s0=  1.2e+00 at=  2e-06\n"
     assert switch.read_measures(good, names) == {"vlow_inv_x1_s0": 1.2, "vhigh_inv_x1_s0": 1.2}
-    with pytest.raises(switch.SwitchError, match="gave no"):
+    with pytest.raises(switch.SwitchError, match="printed no"):
         switch.read_measures((CASES / "failed_measure.log").read_text(), names)
     with pytest.raises(switch.SwitchError, match="printed"):
         switch.read_measures("vlow_inv_x1_s0 = 1.2e+0x\nvhigh_inv_x1_s0 = 1\n", names)
@@ -142,7 +127,7 @@ def test_post_fails_without_its_log_or_supply(tmp_path, monkeypatch):
     with pytest.raises(switch.SwitchError, match="run.log is missing"):
         switch.post(tmp_path, out=io.StringIO())
     (tmp_path / "run.log").write_text((CASES / "failed_measure.log").read_text())
-    with pytest.raises(switch.SwitchError, match="gave no"):
+    with pytest.raises(switch.SwitchError, match="printed no"):
         switch.post(tmp_path, out=io.StringIO())
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(switch.SwitchError, match="SIGNOFF_VDD"):

@@ -55,5 +55,7 @@ name the filler.
 
 The Liberty gives the filler no leakage state, and its leakage is zero in both sets, because its
 extracted netlist holds capacitors only. The well junctions under it are not in the extracted
-netlist. Their current densities are given in Olive leakage. The bench for the current between
-VDD, VSS, VPW and VNW in the tap and the fill is not built yet and stands in the pending list.
+netlist. Their current densities are given in Olive leakage. The supplies bench enters them as
+current sources and gives the largest supply current in the table above (row ``supplies_fill_x1``),
+which misses 1 pA at 125 C because of the nBuLay junction under the cell (Olive bias switch and
+supply currents, section 2).

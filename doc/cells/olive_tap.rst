@@ -69,5 +69,6 @@ the size and the pins, and the rows of the sign-off specification that name the 
 The Liberty gives the tap no leakage state, and its leakage is zero in both sets, because its
 extracted netlist holds capacitors only. The well junctions (p-well to nBuLay and nBuLay to
 substrate) that the tap biases are not in the extracted netlist. Their current densities are
-given in Olive leakage. The bench for the current between VDD, VSS, VPW and VNW in the tap and
-the fill is not built yet and stands in the pending list.
+given in Olive leakage. The supplies bench enters them as current sources and gives the largest
+supply current in the table above (row ``supplies_tap``), which misses 1 pA at 125 C because of
+the nBuLay junction under the cell (Olive bias switch and supply currents, section 2).

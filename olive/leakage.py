@@ -12,7 +12,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from olive import layers, logic, rules
+import klayout.db as db
+
+from olive import layers, logic, rules, wells
 
 ROOT = rules.ROOT
 CONFIG = ROOT / "signoff" / "olive.toml"
@@ -207,33 +209,21 @@ def volts(instance, vdd, vpw, vnw):
 # ----------------------------------------------------------------------------
 def well_areas(gds, cell):
     """nBuLay and isolated p-well (nBuLay outside NWell) inside the cell's boundary, in um2."""
-    import klayout.db as db
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LeakageError(f"{gds} is missing")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise LeakageError(f"{gds} has no cell {cell}")
-
-    def region(name):
-        layer, datatype = layers.lookup(name)
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
-
-    boundary = region("prBoundary.boundary")
+    try:
+        source = wells.read(gds, cell)
+    except wells.WellError as error:
+        raise LeakageError(str(error)) from None
+    top = source.layout.cell(source.top)
+    index = source.layout.find_layer(*layers.lookup("prBoundary.boundary"))
+    boundary = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
     if boundary.is_empty():
         raise LeakageError(f"{gds}: {cell} has no prBoundary")
     frame = db.Region(boundary.bbox())
-    buried = region("nBuLay") & frame
+    buried = source.regions["nBuLay"].merged() & frame
     if buried.is_empty():
         raise LeakageError(f"{gds}: {cell} has no nBuLay inside its boundary")
-    pwell = buried - region("NWell")
-    scale = layout.dbu ** 2
+    pwell = buried - source.regions["NWell"]
+    scale = source.dbu ** 2
     return round(buried.area() * scale, 6), round(pwell.area() * scale, 6)
 
 

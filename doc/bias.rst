@@ -22,6 +22,11 @@ Run        0           VDD            normal operation, graded by the sign-off
 Standby    -0.30       VDD + 0.15     sleep of the always-on cells
 =========  ==========  =============  ============================================
 
+VNW must never be below VDD and VPW never above VSS, at power-up and power-down as well as in
+use, because either forward-biases the source and drain junctions of the cells into their well.
+A bias generator that starts after VDD or stops before it must hold VNW at VDD and VPW at VSS
+whenever it is not running.
+
 VPW is held one 30 mV step short of the device limit of section 2, to leave room for the error
 of the bias generator at the fast corner. A deeper VPW lowers leakage at every corner,
 but the gain from -0.30 V to -0.33 V is at most 0.03 of the run leakage. VNW is the point where

@@ -290,6 +290,13 @@ The findings on the bias sets and the EBUFN X2 driver are listed below.
        reported rows ``ebufn_x2_drive_nmos_standby`` and ``_pmos_standby``, whose values are
        given in the EBUFN X2 datasheet, section 4.
      - in place
+   * - 23
+     - Wells held at 0 V until VDD is up draw 161 to 265 mA peak from VNW in 16 extracted
+       cells.
+     - high
+     - Olive well bias note, section 1, states the power-up and power-down order.
+     - None written.
+     - in the documents
 
 5. Budgets
 ----------
